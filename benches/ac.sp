@@ -1,0 +1,49 @@
+ledrx small-signal gain at 2.44 GHz
+.param vdd=1.2
+.param vdig=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include circuits/ledrx.spice
+.include benches/fixture.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND ENABLE
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdig}
+vmix vmix 0 {vdd}
+venin enin 0 {vdig}
+xdriver enin en vdig 0 ledrx_enable_driver
+
+* SOURCE, MACRO AND MIXER
+vsrc vsrc 0 dc 0 ac 1
+rsrc vsrc src 50
+xcoil src rfin 0 ledrx_gate_coil
+xdut vdd 0 en rfin rfout ledrx
+xmixer rfout mg vmix 0 ledrx_mixer
+
+* REPLICA CURRENT REFERENCE
+* A second bias, replica and switch set wired as in ledrx_ic, with an ammeter in the irep line.
+xbias_ref vdd 0 pd_ref pdb_ref fast_ref vrep_bias icas_ref ledrx_bias
+virep vrep_bias vrep_ref 0
+xreplica_ref vdd 0 vrep_ref icas_ref fast_ref fastb_ref g_ref vcas_ref vcasb_ref ledrx_replica
+xpd_ref vdd 0 en pd_ref pdb_ref fast_ref fastb_ref g_ref vcas_ref vcasb_ref ledrx_pd
+
+.control
+set num_threads=1
+op
+let icore_ma = 1e3*v(xdut.ls_loss)/2.56
+let ratio = v(xdut.ls_loss)/2.56/i(virep)
+echo "icore_ma = $&icore_ma"
+echo "ratio = $&ratio"
+echo "mixer_gate_v = $&v(mg)"
+
+ac lin 241 1.6e9 4.0e9
+let av = db(v(mg)/0.5)
+meas ac av_db find av at=2.44e9
+let peak = vecmax(av)
+let top = av ge (peak - 1e-6)
+let f_peak_ghz = vecmax(top*real(frequency))/1e9
+echo "f_peak_ghz = $&f_peak_ghz"
+.endc
+.end

@@ -1,0 +1,77 @@
+ledrx_pd enable buffer, one-shot and clamps
+
+.param vdd=1.2
+.param vdig=1.2
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.include circuits/ledrx_pd.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.option method=gear reltol=1e-4
+.csparam vdd_half={vdd/2}
+.csparam vdig_half={vdig/2}
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vlogic vdig 0 {vdig}
+
+* ENABLE
+* Up at 100 ns, down at 400 ns, up again after a 200 ns power-down, then down for good at 800 ns.
+vstim stim 0 pwl(0 0 100n 0 100.1n {vdig} 400n {vdig} 400.1n 0 600n 0 600.1n {vdig} 800n {vdig} 800.1n 0)
+xdriver en stim vdig 0 sg13g2_buf_1
+
+xdut vdd 0 en pd pdb fast fastb g vcas vcasb ledrx_pd
+
+* LOADS
+xload_fast fast 0 cap_cmim w=11.55u l=11.55u
+xload_fastb fastb 0 cap_cmim w=11.55u l=11.55u
+xload_pd pd 0 cap_cmim w=5.77u l=5.77u
+xload_pdb pdb 0 cap_cmim w=5.77u l=5.77u
+xload_g g 0 cap_cmim w=46.9u l=46.9u
+xbias_g g vrep 0 rppd w=0.5u l=77.6u b=0
+vrep vrep 0 0.65
+xload_vcas vcas 0 cap_cmim w=36.5u l=36.5u
+xsource_vcasb vcasb vcasref 0 rppd w=1u l=19.1u b=0
+vcasref vcasref 0 1.0
+
+.control
+set num_threads=1
+save en pd pdb fast fastb g vcas vcasb vsupply#branch
+tran 20p 2u
+
+* WAKE-UP
+meas tran t_en when v(en)=vdig_half rise=1
+meas tran t_fast_rise when v(fast)=vdd_half rise=1
+meas tran t_fast_fall when v(fast)=vdd_half fall=1
+meas tran t_pd when v(pd)=vdd_half fall=1
+let gap = v(vcasb) - v(vcas)
+meas tran t_vcas when gap=5m fall=1
+* vcas_ready_ns is set mostly by the 5 kOhm source resistor, not by the switch.
+meas tran t_ready when v(vcas)=0.995 rise=1
+meas tran t_en2 when v(en)=vdig_half rise=2
+meas tran t_fast_rise2 when v(fast)=vdd_half rise=2
+meas tran t_fast_fall2 when v(fast)=vdd_half fall=2
+
+* POWER-DOWN, 1 us after en falls
+meas tran fast_off max v(fast) from=1.8u to=2u
+meas tran g_off avg v(g) from=1.8u to=2u
+meas tran vcas_off avg v(vcas) from=1.8u to=2u
+meas tran isupply avg vsupply#branch from=1.8u to=2u
+
+let tp_ns = (t_fast_fall - t_fast_rise) * 1e9
+let tp2_ns = (t_fast_fall2 - t_fast_rise2) * 1e9
+let fast_delay_ns = (t_fast_rise - t_en) * 1e9
+let pd_delay_ns = (t_pd - t_en) * 1e9
+let vcas_settle_ns = (t_vcas - t_en) * 1e9
+let vcas_ready_ns = (t_ready - t_en) * 1e9
+let fast_off_mv = fast_off * 1e3
+let g_clamp_mv = g_off * 1e3
+let vcas_clamp_mv = vcas_off * 1e3
+let ipd_ua = -isupply * 1e6
+print tp_ns tp2_ns fast_delay_ns pd_delay_ns vcas_settle_ns vcas_ready_ns fast_off_mv g_clamp_mv vcas_clamp_mv ipd_ua
+.endc
+
+.end

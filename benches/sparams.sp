@@ -1,0 +1,34 @@
+ledrx S-parameters from 10 MHz to 20 GHz
+.param vdd=1.2
+.param vdig=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include circuits/ledrx.spice
+.include benches/fixture.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND ENABLE
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdig}
+vmix vmix 0 {vdd}
+venin enin 0 {vdig}
+xdriver enin en vdig 0 ledrx_enable_driver
+
+* PORTS, MACRO AND MIXER
+* Port 2 keeps the mixer gate at its 0.45 V bias, so the mixer device is on as in the other benches.
+vport1 src 0 dc 0 ac 1 portnum 1 z0 50
+xcoil src rfin 0 ledrx_gate_coil
+xdut vdd 0 en rfin rfout ledrx
+xmixer rfout mg vmix 0 ledrx_mixer
+vport2 mg 0 dc 0.45 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+op
+echo "mixer_gate_v = $&v(mg)"
+sp lin 2000 10e6 20e9
+let Rbase = 50
+wrs2p ledrx.s2p
+.endc
+.end

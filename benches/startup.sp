@@ -1,0 +1,48 @@
+ledrx start-up after a slow supply ramp against an enable edge
+.param vdd=1.2
+.param vdig=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include circuits/ledrx.spice
+.include benches/fixture.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND ENABLE
+* Macro a wakes with its supply, ramped over 20 us with en already high. Macro b has its supply
+* from the start and wakes on an en edge at 1 us.
+vdd_a vdd_a 0 pwl(0 0 20u {vdd})
+vdd_b vdd_b 0 {vdd}
+vdig vdig 0 {vdig}
+vmix vmix 0 {vdd}
+venin_a enin_a 0 {vdig}
+venin_b enin_b 0 pulse(0 {vdig} 1u 100p 100p 1 2)
+xdriver_a enin_a en_a vdig 0 ledrx_enable_driver
+xdriver_b enin_b en_b vdig 0 ledrx_enable_driver
+
+* SOURCES, MACROS AND MIXERS
+rsrc_a src_a 0 50
+xcoil_a src_a rfin_a 0 ledrx_gate_coil
+xdut_a vdd_a 0 en_a rfin_a rfout_a ledrx
+xmixer_a rfout_a mg_a vmix 0 ledrx_mixer
+rsrc_b src_b 0 50
+xcoil_b src_b rfin_b 0 ledrx_gate_coil
+xdut_b vdd_b 0 en_b rfin_b rfout_b ledrx
+xmixer_b rfout_b mg_b vmix 0 ledrx_mixer
+
+* Default reltol here: at 1e-4 the step collapses where fast falls.
+.options method=gear
+.control
+set num_threads=1
+save i(vdd_a) i(vdd_b)
+tran 5n 24u 0 10n
+meas tran iramp avg i(vdd_a) from=23u to=24u
+meas tran iedge avg i(vdd_b) from=23u to=24u
+let ibias_ratio = iramp/iedge
+let iramp_ma = -1e3*iramp
+let iedge_ma = -1e3*iedge
+echo "iramp_ma = $&iramp_ma"
+echo "iedge_ma = $&iedge_ma"
+echo "ibias_ratio = $&ibias_ratio"
+.endc
+.end

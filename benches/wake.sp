@@ -1,0 +1,33 @@
+ledrx wake-up from an enable edge with a -40 dBm tone
+.param vdd=1.2
+.param vdig=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include circuits/ledrx.spice
+.include benches/fixture.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND ENABLE
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdig}
+vmix vmix 0 {vdd}
+venin enin 0 pulse(0 {vdig} 20n 100p 100p 1 2)
+xdriver enin en vdig 0 ledrx_enable_driver
+
+* SOURCE, MACRO AND MIXER
+* -40 dBm available from 50 ohm is 6.325 mV peak open-circuit.
+vsrc vsrc 0 dc 0 sin(0 6.325m 2.44e9)
+rsrc vsrc src 50
+xcoil src rfin 0 ledrx_gate_coil
+xdut vdd 0 en rfin rfout ledrx
+xmixer rfout mg vmix 0 ledrx_mixer
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast)
+tran 10p 600n 0 10p
+wrdata wake.txt v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast)
+.endc
+.end

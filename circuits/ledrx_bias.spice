@@ -1,0 +1,65 @@
+.subckt ledrx_bias vdd vss pd pdb fast irep icas
+
+* BETA MULTIPLIER
+xmn1 vbn vbn foot vss sg13_lv_nmos w=6u l=0.5u ng=2       ; moderate inversion at 25 uA, unit finger 3 um
+xmn2 n2 vbn nr vss sg13_lv_nmos w=24u l=0.5u ng=8         ; K = 4, so gm of xmn1 is about 1/R
+xr1 nr foot vss rppd w=1u l=9.7u b=0                      ; about 2.5 kOhm, trimmed for irep = 125 uA at tt
+xmc2 vbp vcn n2 vss sg13_lv_nmos w=24u l=0.13u ng=8       ; cascode, same density as xmn2
+xmp1 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; L = 0.5 um keeps vbp light for a fast start
+xmp2 vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; matched to xmp1
+
+* The NMOS output conductance here is high even at long L (about 6% per 0.1 V at
+* L = 0.5 um), so xmn2 and the copies are cascoded to hold their drains near vbn
+* as vdd moves. Without it irep went from 111 to 148 uA over 1.08 to 1.32 V at tt.
+
+* CASCODE BIAS
+xmpc vcn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1        ; half the reference current
+xmnc2 vcn vcn nc vss sg13_lv_nmos w=12u l=0.13u ng=4      ; same density as the cascodes
+xmnc1 nc nc foot vss sg13_lv_nmos w=12u l=0.5u ng=4       ; quarter density of xmn1, leaves xmc2 in saturation at ss_cold
+
+* START-UP
+xmsu_pu sense vss vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1  ; weak pull-up, about 1 uA while running
+xmsu_det sense vbn foot vss sg13_lv_nmos w=3u l=0.5u ng=1 ; trips early to limit the vbn overshoot
+xmsu_inj vbp sense inj vss sg13_lv_nmos w=2u l=0.5u ng=1  ; pulls vbp down while sense is high
+xmsu_en inj pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; opens the injection path in power-down
+
+* In power-down the detector sees zero current and sense sits at vdd, so xmsu_en
+* must cut the injection path. Otherwise it would pull against xmpd_vbp.
+
+* POWER-DOWN
+xmpd_vbp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmpd_vbn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpd_vpr vpr pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmpd_vpc vpc pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmpd_foot foot pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4      ; about 7 mV at tt
+xmpd_headr headr pd vdd vdd sg13_lv_pmos w=200u l=0.2u ng=20    ; about 20 mV while boosted
+xmpd_headc headc pd vdd vdd sg13_lv_pmos w=50u l=0.2u ng=5
+
+* The foot and head switches stack with the mirror devices in power-down. The
+* L = 0.5 um NMOS leak about 25 nA/um at ff_hot, so pulling the gate lines
+* alone left 0.84 uA.
+
+* IREP MIRROR
+xmn3 n3 vbn foot vss sg13_lv_nmos w=30u l=0.5u ng=10      ; 125 uA, sets how fast vpr recovers when the boost switches
+xmc3 vpr vcn n3 vss sg13_lv_nmos w=30u l=0.13u ng=10
+xmp3 vpr vpr headr vdd sg13_lv_pmos w=30u l=0.3u ng=6     ; L = 0.3 um trades line capacitance against vdd rejection
+xmp4 irep vpr headr vdd sg13_lv_pmos w=30u l=0.3u ng=6    ; 1 to 1 with xmp3
+xmp5 rb vpr headr vdd sg13_lv_pmos w=270u l=0.3u ng=54    ; boost, nine times xmp4
+xsw_r irep fastb rb vdd sg13_lv_pmos w=90u l=0.2u ng=18   ; L = 0.2 um for leakage, source only 0.7 V above vss
+
+* ICAS MIRROR
+xmn4 n4 vbn foot vss sg13_lv_nmos w=6u l=0.5u ng=2        ; 25 uA into the icas diode
+xmc4 vpc vcn n4 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xmp6 vpc vpc headc vdd sg13_lv_pmos w=48u l=0.2u ng=8     ; weak inversion, saturates at about 0.1 V
+xmp7 icas vpc headc vdd sg13_lv_pmos w=48u l=0.2u ng=8    ; 1 to 1 with xmp6
+xmp8 cb vpc headc vdd sg13_lv_pmos w=432u l=0.2u ng=72    ; boost, nine times xmp7
+xsw_c icas fastb cb vdd sg13_lv_pmos w=15u l=0.2u ng=3
+
+* The boost switches sit at the drains, so the boost legs keep their channels
+* while off and the gate lines see only a short kick when fast rises.
+
+* BOOST CONTROL
+xmfb_p fastb fast vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; switch gates settle in about 0.1 ns
+xmfb_n fastb fast vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+.ends

@@ -1,0 +1,21 @@
+.include ledrx_bias.spice
+.include ledrx_replica.spice
+.include ledrx_core.spice
+.include ledrx_pd.spice
+
+.subckt ledrx_ic vdd vss en rfin s d
+
+* BLOCKS
+xbias vdd vss pd pdb fast vrep icas ledrx_bias
+xreplica vdd vss vrep icas fast fastb g vcas vcasb ledrx_replica
+xcore vdd vss rfin g s d vcas ledrx_core
+xpd vdd vss en pd pdb fast fastb g vcas vcasb ledrx_pd
+
+* WIRE LOAD ESTIMATES
+* Plain capacitors until the cell is drawn and extracted; they leave this netlist then.
+cwire_g g vss 10f
+cwire_s s vss 15f
+cwire_d d vss 20f
+cwire_vcas vcas vss 10f
+cwire_vrep vrep vss 10f
+.ends ledrx_ic

@@ -1,0 +1,29 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and fix. Block entries come from the block benches (benches/bias.sp, benches/replica.sp, benches/pd.sp), macro entries from the macro benches, all on the schematic.
+
+## ledrx_bias
+
+- **Start-up took 20 ns.** The detector's pull-up was gated by pd, its sense node started at 0 V, and L = 1 um devices loaded vbn. The injection path is now opened by a series NMOS on pdb instead, the pull-up is always on, and the reference runs at L = 0.5 um. Start-up is 5.6 ns at tt.
+- **Power-down current was 0.84 uA at ff_hot.** lv NMOS at L of 0.3 um and more leak 20 to 26 nA/um at ff_hot, against 3.7 nA/um at L = 0.13 um. An NMOS foot switch under the reference, PMOS head switches over the output mirrors and L = 0.2 um boost switches bring it to 0.096 uA.
+- **irep moved 14% with vdd.** The lv NMOS output conductance is about 6% per 0.1 V at L = 0.5 um, and a longer L did not help. The reference NMOS and its copies are now cascoded from a two-diode stack, which leaves about 6%.
+- **irep fell to 40 uA at ss_cold.** A long-L diode for the cascode bias did not track, and the cascoded NMOS went into triode (VDS 0.06 V). The cascode bias is now a stack of a cascode-density diode over a quarter-density diode.
+- **The cascode slowed start-up to 15 ns.** Its bias line charged late, the injector overdrove vbp and vbn overshot. More current into the cascode bias, the reference PMOS back at L = 0.5 um and a wider detector fixed it.
+- **irep overshot 50% when fast rose.** The boost legs' drains kick the PMOS gate line. The irep diode now runs 1:1 at 125 uA, which settles the boost in 2.4 ns. A 1 to 2 ns overshoot remains.
+
+## ledrx_replica
+
+- **vcas charged at only 70 uA.** icas and vcasb were joined by the generator's series PMOS alone, so Ccas took 40 ns. A 500 ohm rppd now joins them, with the diodes matched below their own PMOS twins.
+- **vrep rose to 1.19 V and g overshot by 0.5 V at wake-up.** The boost cascode gates sat on vcas, which lagged, so the boost stack starved. They now take the icas node, which is up within a few ns. vrep peaks at 0.75 V.
+- **g settled in 33 ns.** The 1.5 kOhm transmission gate and the 3.3 pF at g make a 5 ns time constant. The gate was widened to 0.53 kOhm at tt.
+- **vrep dipped 60 mV when fast fell.** A 1 um pull-down left the boost cascodes on after irep had dropped. A 4 um pull-down leaves 40 mV at vrep, and g moves 0.8 mV because the transmission gate opens on the same edge.
+- **g was 4.6 mV off while fast was high.** The bench's PMOS mirror stand-in boosted 9.6 times, not 10. The block bench now feeds ideal currents.
+
+## ledrx_pd
+
+- **The one-shot did not rearm after a short power-down.** The reset NMOS had its pins in the wrong order, so the timing node discharged only through its resistor, and the pulse after a 200 ns power-down was 38.2 ns against 41.0 ns. With the pins in order (drain on the timing node, gate on pd) both pulses match at every corner.
+- **The block bench could not measure.** `.control` commands do not see `.param` values, and `v(a,b)` and `i(vsupply)` were not available there. The thresholds are `.csparam` values, the difference is a `let`, and the supply current is `vsupply#branch`.
+
+## Macro
+
+- **Peak gain fell at 2.37 GHz.** The drain node carries more capacitance than `make size` estimates (the replica and mixer loading and the M2 junctions), so the 1.24 pF of Cd was 85 fF too large. Cd is now 1.15 pF, and the ac bench puts the peak at 2.43 GHz at tt.
