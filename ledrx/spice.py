@@ -5,7 +5,6 @@ import subprocess
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class SpiceError(RuntimeError):
@@ -43,12 +42,3 @@ def run(deck, folder, timeout_s=600):
         raise SpiceError(f"ngspice failed in {folder}, see run.log")
     return log
 
-
-def values(log):
-    """Every 'name = number' line of a run, in order; a name seen twice keeps both."""
-    found = []
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            found.append((match.group(1), float(match.group(2))))
-    return found
