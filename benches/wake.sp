@@ -24,6 +24,7 @@ xdut vdd 0 en rfin rfout ledrx
 xmixer rfout mg vmix 0 ledrx_mixer
 
 .options method=gear reltol=1e-4
+* 10 ps step: at 20 ps the tt tone gain came out 0.2 dB low (signoff sim, schematic).
 .control
 set num_threads=1
 save v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast)

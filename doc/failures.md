@@ -27,3 +27,4 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 ## Macro
 
 - **Peak gain fell at 2.37 GHz.** The drain node carries more capacitance than `make size` estimates (the replica and mixer loading and the M2 junctions), so the 1.24 pF of Cd was 85 fF too large. Cd is now 1.15 pF, and the ac bench puts the peak at 2.43 GHz at tt.
+- **The startup bench stopped with "timestep too small" at tt and ss_cold.** The configuration set `reltol=1e-4` for every deck, and the 10 us supply ramp with both macros' start-up loops could not converge that tightly. The global options were dropped: the startup deck uses gear at the default reltol, and the other decks keep their own `reltol=1e-4`. `signoff sim` of the startup bench then gave ibias_ratio = 1.00 at tt, ss_cold and ff_cold.
