@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from .spice import load_columns
+
 SAMPLES_PER_PERIOD = 32
 AVERAGE_PERIODS = 2
 FINAL_WINDOW = 100e-9
@@ -15,17 +17,9 @@ DRIFT_DB = 0.2
 
 def read(path, columns):
     """wrdata output: a time column before each signal; returns time and the named signals."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no waveform at {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as failure:
-        raise ValueError(f"{path} is garbled: {failure}") from failure
-    if data.shape[1] != 2 * len(columns) or data.shape[0] < 10:
-        raise ValueError(f"{path} needs {2 * len(columns)} columns and some rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path} has non-finite values or time running backwards")
+    data = load_columns(path, "waveform", 2 * len(columns))
+    if data.shape[0] < 10 or np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path} has too few rows or time running backwards")
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 

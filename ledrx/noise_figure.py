@@ -5,22 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
+from .spice import load_columns
+
 T0 = 290.0
 
 
 def read(path):
     """Frequency, total output noise and the source resistor's share, all in V/sqrt(Hz)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no noise data at {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as failure:
-        raise ValueError(f"{path} is garbled: {failure}") from failure
-    if data.shape[0] < 1 or data.shape[1] != 4:
-        raise ValueError(f"{path} needs four columns (frequency, total, frequency, source)")
-    if not np.allclose(data[:, 0], data[:, 2]) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path} has mismatched or non-finite rows")
+    data = load_columns(path, "noise data", 4)
+    if not np.allclose(data[:, 0], data[:, 2]):
+        raise ValueError(f"{path} has mismatched frequency columns")
     return data[:, 0], data[:, 1], data[:, 3]
 
 

@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 KIT = "ihp-sg13g2"
 
 
@@ -42,3 +44,17 @@ def run(deck, folder, timeout_s=600):
         raise SpiceError(f"ngspice failed in {folder}, see run.log")
     return log
 
+
+
+def load_columns(path, what, columns):
+    """A whitespace table such as wrdata writes, with the given number of finite columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no {what} at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as failure:
+        raise ValueError(f"{path} is garbled: {failure}") from failure
+    if data.shape[0] < 1 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} needs {columns} finite columns and at least one row")
+    return data
