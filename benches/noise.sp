@@ -23,6 +23,8 @@ xcoil src rfin 0 ledrx_gate_coil
 xdut vdd 0 en rfin rfout ledrx
 xmixer rfout mg vmix 0 ledrx_mixer
 
+* At the default reltol the operating point failed at ss_cold (see doc/failures.md).
+.options reltol=1e-4
 .control
 set num_threads=1
 op

@@ -9,9 +9,9 @@ ledrx start-up after a slow supply ramp against an enable edge
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND ENABLE
-* Macro a wakes with its supply, ramped over 20 us with en already high. Macro b has its supply
+* Macro a wakes with its supply, ramped over 10 us with en already high. Macro b has its supply
 * from the start and wakes on an en edge at 1 us.
-vdd_a vdd_a 0 pwl(0 0 20u {vdd})
+vdd_a vdd_a 0 pwl(0 0 10u {vdd})
 vdd_b vdd_b 0 {vdd}
 vdig vdig 0 {vdig}
 vmix vmix 0 {vdd}
@@ -30,14 +30,15 @@ xcoil_b src_b rfin_b 0 ledrx_gate_coil
 xdut_b vdd_b 0 en_b rfin_b rfout_b ledrx
 xmixer_b rfout_b mg_b vmix 0 ledrx_mixer
 
-* Default reltol here: at 1e-4 the step collapses where fast falls.
-.options method=gear
+* A 1 ns step with reltol 1e-4 carries macro b through the fall of fast at every corner;
+* 10 ns steps collapsed there (see doc/failures.md).
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vdd_a) i(vdd_b)
-tran 5n 24u 0 10n
-meas tran iramp avg i(vdd_a) from=23u to=24u
-meas tran iedge avg i(vdd_b) from=23u to=24u
+tran 5n 12u 0 1n
+meas tran iramp avg i(vdd_a) from=11u to=12u
+meas tran iedge avg i(vdd_b) from=11u to=12u
 let ibias_ratio = iramp/iedge
 let iramp_ma = -1e3*iramp
 let iedge_ma = -1e3*iedge

@@ -27,4 +27,5 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 ## Macro
 
 - **Peak gain fell at 2.37 GHz.** The drain node carries more capacitance than `make size` estimates (the replica and mixer loading and the M2 junctions), so the 1.24 pF of Cd was 85 fF too large. Cd is now 1.15 pF, and the ac bench puts the peak at 2.43 GHz at tt.
-- **The startup bench stopped with "timestep too small" at tt and ss_cold.** The configuration set `reltol=1e-4` for every deck, and the 10 us supply ramp with both macros' start-up loops could not converge that tightly. The global options were dropped: the startup deck uses gear at the default reltol, and the other decks keep their own `reltol=1e-4`. `signoff sim` of the startup bench then gave ibias_ratio = 1.00 at tt, ss_cold and ff_cold.
+- **The startup bench stopped with "timestep too small" where macro b's fast fell.** With 10 ns steps the step collapsed at that edge at some corners and not others: at tt and ss_cold with `reltol=1e-4`, and at ss_hot and ff_hot (then ff_cold with other options) at the default reltol. Each macro alone ran through, and so does the wake bench, which takes 10 ps steps. The startup deck now takes 1 ns steps with `reltol=1e-4`, a 10 us supply ramp and a 12 us run. Runs of the startup deck by hand in copies of the signoff run folders gave ibias_ratio = 1.00 at all five corners, in about 2 minutes each.
+- **The operating point failed at ss_cold in the sparams and noise benches.** With the configuration's options gone, those decks ran at the default reltol, and gmin and source stepping both failed at the first `op` (ss, 1.08 V on the macro, 1.32 V on the enable buffer, -40 C). The ac, sparams and noise decks now set `reltol=1e-4` themselves, and `signoff sim` at ss_cold gives S11 -13.4 dB and NF 1.84 dB.
