@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before circuit work by reading and hand calculation. Each finding below was
 fixed in the plan, and each has a test or run that covers it. The status column names the run that
-was looked at and whether the figure came from the schematic, the model or an extracted layout.
+was looked at and whether the figure came from the schematic, the model or an extracted layout. ``signoff run``
+is the whole run that ``.ci/run`` made on a clean clone of commit 30a7675.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ The input device M1 is 32 units of 2 x 2 um fingers at 0.13 um, about 3.7 mA at 
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from one `signoff run signoff/ledrx.toml` at the five corners of signoff/ledrx.limits.toml, with 30 fixed-seed mismatch samples for av_mismatch.
+All figures come from the schematic (no layout is extracted yet), from the `signoff run signoff/ledrx.toml` that `.ci/run` made on a clean clone of commit 30a7675, at the five corners of signoff/ledrx.limits.toml, with 30 fixed-seed mismatch samples for av_mismatch. It ended SIGNOFF OPEN, with only the model row failing.
 
 | Figure | Limit | tt | Worst | Worst at | Bench |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ All figures come from the schematic (no layout is extracted yet), from one `sign
 | NF, stretch | at most 3.0 dB at tt | 1.79 dB | | | noise |
 | Input P1dB, stretch | at least -22 dBm at tt | -14.1 dBm | | | compression |
 
-The start-up row was measured in a later `signoff sim` of the startup bench at tt, ss_cold and ff_cold, after its transient options were mended (see doc/failures.md). The Verilog-A model and its agreement row are not built yet. signoff/pending lists every open item.
+The Verilog-A model and its agreement row are not built yet. signoff/pending lists every open item.
 
 ## Use
 
