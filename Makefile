@@ -16,7 +16,7 @@ size: build/tables/nmos_tt.npz
 	$(PYTHON) -m ledrx.size --f0 $(F0)
 
 typ:
-	@for bench in $(MACRO_BENCHES); do \
+	@for bench in $(MACRO_BENCHES) $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 

@@ -42,11 +42,11 @@ The Verilog-A model and its agreement row are not built yet. signoff/pending lis
 ## Use
 
 ```
-make typ      # every macro bench at tt, with its figures
+make typ      # every bench at tt, macro and block, with its figures
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs the block benches (bias, replica, pd and the rppd noise check) at tt.
+`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt.
 
 ## Tools
 
