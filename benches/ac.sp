@@ -29,7 +29,8 @@ virep vrep_bias vrep_ref 0
 xreplica_ref vdd 0 vrep_ref icas_ref fast_ref fastb_ref g_ref vcas_ref vcasb_ref ledrx_replica
 xpd_ref vdd 0 en pd_ref pdb_ref fast_ref fastb_ref g_ref vcas_ref vcasb_ref ledrx_pd
 
-* At the default reltol the operating point failed at ss_cold (see doc/failures.md).
+* The same reltol as sparams and noise, whose operating point failed at ss_cold at the default
+* (see doc/failures.md).
 .options reltol=1e-4
 .control
 set num_threads=1

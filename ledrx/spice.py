@@ -45,7 +45,6 @@ def run(deck, folder, timeout_s=600):
     return log
 
 
-
 def load_columns(path, what, columns):
     """A whitespace table such as wrdata writes, with the given number of finite columns."""
     path = Path(path)
