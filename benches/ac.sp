@@ -6,7 +6,7 @@ ledrx small-signal gain at 2.44 GHz
 .lib cornerCAP.lib cap_typ
 .include circuits/ledrx.spice
 .include benches/fixture.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND ENABLE
 vdd vdd 0 {vdd}

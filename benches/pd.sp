@@ -8,7 +8,7 @@ ledrx_pd enable buffer, one-shot and clamps
 .lib cornerCAP.lib cap_typ
 
 .include circuits/ledrx_pd.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .option method=gear reltol=1e-4
 .csparam vdd_half={vdd/2}

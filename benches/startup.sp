@@ -6,7 +6,7 @@ ledrx start-up after a slow supply ramp against an enable edge
 .lib cornerCAP.lib cap_typ
 .include circuits/ledrx.spice
 .include benches/fixture.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND ENABLE
 * Macro a wakes with its supply, ramped over 10 us with en already high. Macro b has its supply
