@@ -1,0 +1,44 @@
+ledrx power-down stress with ledrx_ic at the top level
+.param vdd=1.2
+.param vdig=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include circuits/ledrx_ic.spice
+.include benches/fixture.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND ENABLE
+* Up at 20 ns, down at 400 ns once the bias has settled, and up again at 5.4 us, so the 5 us power-down covers the microsecond recovery of x and the mirror heads.
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdig}
+vmix vmix 0 {vdd}
+venin enin 0 pwl(0 0 20n 0 20.1n {vdig} 400n {vdig} 400.1n 0 5.4u 0 5.4001u {vdig})
+xdriver enin en vdig 0 ledrx_enable_driver
+
+* SOURCE, CELL AND MIXER
+* ledrx_ic is placed here rather than the macro, so that its inner nets are named from the drawn cell's own instance.
+rsrc src 0 50
+xcoil src rfin 0 ledrx_gate_coil
+xic vdd 0 en rfin s rfout ledrx_ic
+xmixer rfout mg vmix 0 ledrx_mixer
+
+* LUMPED COILS
+ls s ls_loss 1.672n
+rls ls_loss 0 2.56
+ld rfout ld_loss 3n
+rld ld_loss vdd 4.6
+
+.options method=gear reltol=1e-4
+* The post step takes the devices and their nodes from the flat listing and the voltages from the raw file.
+* nointernals leaves out the compiled models' inner nodes, which are all but 79 of the 3236 vectors.
+* 200 ps step limit: with 1 ns the ff_cold run stopped on a time step too small some 30 ns after en rose.
+.control
+set num_threads=1
+set filetype=binary
+listing expand > stress_netlist.txt
+save nointernals
+tran 100p 5.8u 0 200p
+write stress.raw
+.endc
+.end
