@@ -5,7 +5,9 @@ MACRO_BENCHES := ac sparams noise wake supply startup compression
 BLOCK_BENCHES := bias replica pd rppd_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: tables size typ sparams blocks test check clean
+MC_SAMPLES ?= 200
+
+.PHONY: tables size typ sparams blocks mc corners crossings layout test check clean
 
 tables: build/tables/nmos_tt.npz
 
@@ -27,6 +29,21 @@ blocks:
 	@for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# Outside CI, two cores each
+mc:
+	signoff sim $(CONFIG) ac sparams --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
+	$(PYTHON) -m ledrx.mismatch build/mc/spec --samples $(MC_SAMPLES)
+
+corners:
+	$(PYTHON) -m ledrx.corners --config $(CONFIG) --out build/corners --cores 2
+
+crossings:
+	$(PYTHON) -m ledrx.crossings --config $(CONFIG) --workers 2
+
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py
+	$(PYTHON) layout/ledrx_ic.py
 
 test:
 	$(PYTHON) -m pytest -q tests

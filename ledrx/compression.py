@@ -25,6 +25,7 @@ def fundamental(time, value, f0, end, periods=MEASURE_PERIODS):
         raise ValueError(f"the window {start:g} to {end:g} s lies outside the record")
     grid = np.linspace(start, end, 64 * periods, endpoint=False)
     near = (time >= start - 2 / f0) & (time <= end + 2 / f0)
+    near[1:] &= np.diff(time) > 0                     # the spline refuses a repeated time point
     signal = CubicSpline(time[near], value[near])(grid)
     phasor = np.mean(signal * np.exp(-2j * np.pi * f0 * grid))
     return 2 * abs(phasor)

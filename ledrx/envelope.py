@@ -20,6 +20,8 @@ def read(path, columns):
     data = load_columns(path, "waveform", 2 * len(columns))
     if data.shape[0] < 10 or np.any(np.diff(data[:, 0]) < 0):
         raise ValueError(f"{path} has too few rows or time running backwards")
+    if not np.allclose(data[:, 2::2], data[:, :1], rtol=1e-9, atol=0):
+        raise ValueError(f"{path} has time columns that disagree")
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 
@@ -76,6 +78,15 @@ def settling(time, env, start, window=FINAL_WINDOW, tolerance_db=TOLERANCE_DB):
     return final, float(time[outside[-1]] - start)
 
 
+def error_at(time, value, at, f0, window=FINAL_WINDOW):
+    """A node's voltage over one period either side of at, less its mean over the last window."""
+    near = np.abs(time - at) <= 1.0 / f0
+    if near.sum() < 2:
+        raise ValueError(f"fewer than two samples within a period of {at:g} s")
+    final = float(np.mean(value[time >= time[-1] - window]))
+    return float(np.mean(value[near])) - final
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Tone envelope, wake-up time and tone gain from a transient record.")
@@ -85,14 +96,13 @@ def main(argv=None):
     parser.add_argument("--tone", type=float, required=True, help="open-circuit source amplitude, V")
     args = parser.parse_args(argv)
     try:
-        time, signal = read(args.data, ("en", "out", "gate", "fast"))
+        time, signal = read(args.data, ("en", "out", "gate", "fast", "vcas"))
         start = edge_time(time, signal["en"])
         centre, env = envelope(time, signal["out"], args.f0)
         final, wake = settling(centre, env, start)
         fast_fall = last_edge_time(time, signal["fast"], rising=False)
-        near = lambda t: np.abs(time - t) <= 1.0 / args.f0
-        gate_final = float(np.mean(signal["gate"][time >= time[-1] - FINAL_WINDOW]))
-        gate_error = float(np.mean(signal["gate"][near(fast_fall)]) - gate_final)
+        gate_error = error_at(time, signal["gate"], fast_fall, args.f0)
+        vcas_error = error_at(time, signal["vcas"], fast_fall, args.f0)
     except (FileNotFoundError, ValueError) as failure:
         print(f"envelope: {failure}", file=sys.stderr)
         return 1
@@ -100,6 +110,7 @@ def main(argv=None):
     print(f"gain_db = {20 * np.log10(final / (args.tone / 2)):.3f}")
     print(f"fast_width_ns = {(fast_fall - start) * 1e9:.2f}")
     print(f"gate_error_mv = {gate_error * 1e3:.2f}")
+    print(f"vcas_error_mv = {vcas_error * 1e3:.2f}")
     return 0
 
 

@@ -33,6 +33,17 @@ def rollett(s):
     return k, abs(delta)
 
 
+def mu_port1(s):
+    """Edwards-Sinsky mu seen from port 1 (S11 in the numerator); swapping the ports gives mu'."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    if not np.all(np.isfinite(mu)):
+        raise ValueError("mu is not finite where the two-port neither transmits nor reflects at port 2")
+    return mu
+
+
 def within(frequency, span):
     inside = (frequency >= span[0] * (1 - 1e-9)) & (frequency <= span[1] * (1 + 1e-9))
     if inside.sum() < 2:
@@ -46,7 +57,9 @@ def figures(network, band=BAND, span=SPAN):
     s11_db = 20 * np.log10(abs(network.s[in_band, 0, 0]))
     in_span = within(frequency, span)
     k, delta = rollett(network.s[in_span])
-    return {"s11_db": float(s11_db.max()), "k_min": float(k.min()), "delta_max": float(delta.max())}
+    mu = mu_port1(network.s[in_span])
+    return {"s11_db": float(s11_db.max()), "k_min": float(k.min()), "delta_max": float(delta.max()),
+            "mu1_min": float(mu.min())}
 
 
 def main(argv=None):

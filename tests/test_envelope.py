@@ -12,14 +12,19 @@ EDGE = 50e-9
 FINAL = 0.1
 
 
-def record(tmp_path, amplitude):
+GATE_FINAL = 0.66
+VCAS_FINAL = 1.2
+FAST_WIDTH = 40e-9
+
+
+def record(tmp_path, amplitude, gate=lambda t: np.full_like(t, GATE_FINAL),
+           vcas=lambda t: np.full_like(t, VCAS_FINAL)):
     time = np.arange(0, 600e-9, 1 / (F0 * 40))
     en = np.clip((time - EDGE) / 100e-12 + 0.5, 0, 1) * 1.2
     out = 0.45 + amplitude(time) * np.sin(2 * np.pi * F0 * time)
-    gate = np.full_like(time, 0.66)
-    fast = np.where((time > EDGE) & (time < EDGE + 40e-9), 1.2, 0.0)
+    fast = np.where((time > EDGE) & (time < EDGE + FAST_WIDTH), 1.2, 0.0)
     columns = []
-    for signal in (en, out, gate, fast):
+    for signal in (en, out, gate(time), fast, vcas(time)):
         columns += [time, signal]
     path = tmp_path / "wake.txt"
     np.savetxt(path, np.column_stack(columns))
@@ -27,7 +32,7 @@ def record(tmp_path, amplitude):
 
 
 def measure(path):
-    time, signal = envelope.read(path, ("en", "out", "gate", "fast"))
+    time, signal = envelope.read(path, ("en", "out", "gate", "fast", "vcas"))
     start = envelope.edge_time(time, signal["en"])
     centre, env = envelope.envelope(time, signal["out"], F0)
     return start, envelope.settling(centre, env, start)
@@ -58,10 +63,68 @@ def test_main_prints_gain_against_half_the_source(tmp_path, capsys):
     assert float(printed["fast_width_ns"]) == pytest.approx(40.0, abs=0.1)
 
 
+def settling_node(final, offset):
+    """A node held offset away from its final value until fast falls, then settling with a 20 ns time constant."""
+    fall = EDGE + FAST_WIDTH
+    return lambda t: final + offset * np.where(t < fall, 1.0, np.exp(-(t - fall) / 20e-9))
+
+
+@pytest.mark.parametrize("offset_mv", [12.0, -7.0])
+def test_gate_error_has_known_size_and_sign(tmp_path, capsys, offset_mv):
+    ramp = lambda t: FINAL * np.where(t > EDGE, 1 - np.exp(-(t - EDGE) / TAU), 0.0)
+    path = record(tmp_path, ramp, settling_node(GATE_FINAL, offset_mv * 1e-3),
+                  settling_node(VCAS_FINAL, -3 * offset_mv * 1e-3))
+    assert envelope.main([str(path), "--tone", "0.01"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # half of the averaging period lies after the fall, where the node has moved by under 1%
+    assert float(printed["gate_error_mv"]) == pytest.approx(offset_mv, rel=0.01)
+    assert float(printed["vcas_error_mv"]) == pytest.approx(-3 * offset_mv, rel=0.01)
+
+
+def test_gate_error_needs_samples_near_the_edge():
+    time = np.linspace(0, 600e-9, 61)
+    with pytest.raises(ValueError):
+        envelope.error_at(time, np.full_like(time, GATE_FINAL), 95e-9, F0)
+
+
 def test_envelope_still_moving_fails(tmp_path):
     slow = lambda t: FINAL * np.where(t > EDGE, 1 - np.exp(-(t - EDGE) / 200e-9), 0.0)
     with pytest.raises(ValueError):
         measure(record(tmp_path, slow))
+
+
+def write_columns(tmp_path, columns):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_waveform_with_time_running_backwards_fails(tmp_path):
+    time = np.linspace(0, 1e-9, 20)
+    time[10], time[11] = time[11], time[10]
+    with pytest.raises(ValueError, match="backwards"):
+        envelope.read(write_columns(tmp_path, [time, time, time, time]), ("en", "out"))
+
+
+def test_waveform_with_disagreeing_time_columns_fails(tmp_path):
+    time = np.linspace(0, 1e-9, 20)
+    with pytest.raises(ValueError, match="disagree"):
+        envelope.read(write_columns(tmp_path, [time, time, 1.01 * time, time]), ("en", "out"))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_waveform_with_non_finite_value_fails(tmp_path, bad):
+    time = np.linspace(0, 1e-9, 20)
+    signal = np.ones(20)
+    signal[5] = bad
+    with pytest.raises(ValueError, match="finite"):
+        envelope.read(write_columns(tmp_path, [time, signal]), ("out",))
+
+
+def test_short_waveform_fails(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    with pytest.raises(ValueError, match="too few rows"):
+        envelope.read(write_columns(tmp_path, [time, time]), ("out",))
 
 
 def test_missing_and_garbled_waveforms_fail(tmp_path):

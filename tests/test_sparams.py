@@ -87,6 +87,73 @@ def test_least_k_found_wherever_it_lies(tmp_path):
         assert result["delta_max"] == pytest.approx(0.49)
 
 
+def constant(frequency, matrix):
+    return np.tile(np.array(matrix, complex), (len(frequency), 1, 1))
+
+
+def test_mu_of_unequal_network_in_both_port_orders(tmp_path):
+    # passive: S11 = 0.5, S22 = 0, S12 = S21 = 0.5, so delta = -0.25
+    # port 1: (1 - 0.25) / (|0 + 0.25 * 0.5| + 0.25) = 2; port 2: 1 / (0.5 + 0.25) = 4/3
+    frequency = np.linspace(1e7, 2e10, 5)
+    forward = constant(frequency, [[0.5, 0.5], [0.5, 0.0]])
+    swapped = forward[:, ::-1, ::-1]
+    for s, expected in ((forward, 2.0), (swapped, 4 / 3)):
+        network = sparams.read(write(tmp_path / "mu.s2p", frequency, s))
+        assert sparams.figures(network, band=(1e7, 2e10))["mu1_min"] == pytest.approx(expected)
+
+
+def test_mu_of_matched_pad_is_one_over_its_loss(tmp_path):
+    frequency = np.linspace(1e7, 2e10, 6)
+    transmission = np.array([0.2, 0.3, 0.4, 0.5, 0.6, 0.7])
+    for order in (transmission, transmission[::-1]):
+        s = np.zeros((6, 2, 2), complex)
+        s[:, 0, 1] = s[:, 1, 0] = order
+        result = sparams.figures(sparams.read(write(tmp_path / "pad.s2p", frequency, s)), band=(1e7, 2e10))
+        assert result["mu1_min"] == pytest.approx(1 / 0.7 ** 2)
+
+
+def test_mu_of_l_pad_takes_port_1(tmp_path):
+    frequency = np.linspace(1e7, 2e10, 5)
+    s = l_pad(frequency, 30.0, 100.0)
+    s11, s12, s21, s22 = s[0, 0, 0], s[0, 0, 1], s[0, 1, 0], s[0, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    port1 = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    port2 = (1 - abs(s22) ** 2) / (abs(s11 - delta * np.conj(s22)) + abs(s12 * s21))
+    assert port1 != pytest.approx(port2, rel=1e-3)
+    forward = sparams.figures(sparams.read(write(tmp_path / "f.s2p", frequency, s)), band=(1e7, 2e10))
+    swapped = sparams.figures(sparams.read(write(tmp_path / "r.s2p", frequency, s[:, ::-1, ::-1])),
+                              band=(1e7, 2e10))
+    assert forward["mu1_min"] == pytest.approx(port1)
+    assert swapped["mu1_min"] == pytest.approx(port2)
+    assert min(port1, port2) > 1
+
+
+def test_mu_unchanged_by_lossless_lines_at_the_ports(tmp_path):
+    frequency = np.linspace(1e7, 2e10, 5)
+    s = l_pad(frequency, 30.0, 100.0)
+    plain = sparams.mu_port1(s)
+    line = np.exp(-1j * np.radians([50.0, 20.0]))        # one-way phase at port 1 and port 2
+    shifted = s * np.outer(line, line)
+    assert np.all(np.abs(shifted[:, 0, 0] - s[:, 0, 0]) > 0.1)
+    network = sparams.read(write(tmp_path / "lines.s2p", frequency, shifted))
+    assert sparams.figures(network, band=(1e7, 2e10))["mu1_min"] == pytest.approx(plain.min())
+
+
+def test_mu_printed_by_main(tmp_path, capsys):
+    frequency = np.linspace(1e7, 2e10, 2001)
+    s = constant(frequency, [[0.5, 0.5], [0.5, 0.0]])
+    assert sparams.main([str(write(tmp_path / "ledrx.s2p", frequency, s))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mu1_min"]) == pytest.approx(2.0, abs=1e-4)
+
+
+def test_network_that_neither_transmits_nor_reflects_fails(tmp_path):
+    frequency = np.linspace(1e7, 2e10, 5)
+    s = constant(frequency, [[0.3, 0.0], [0.0, 0.0]])
+    with pytest.raises(ValueError):
+        sparams.mu_port1(s)
+
+
 def test_missing_touchstone_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         sparams.read(tmp_path / "absent.s2p")
