@@ -13,7 +13,7 @@ vpd pd 0 pwl(0 0 100n 0 100.1n {vdd} 1200n {vdd} 1200.1n 0 1700n 0 1700.1n {vdd}
 vpdb pdb 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1200n 0 1200.1n {vdd} 1700n {vdd} 1700.1n 0 2700n 0 2700.1n {vdd})
 vfast fast 0 pwl(0 0 1500n 0 1500.1n {vdd} 1600n {vdd} 1600.1n 0 2700n 0 2700.1n {vdd} 2740n {vdd} 2740.1n 0)
 
-xbias vdd 0 pd pdb fast irep icas ledrx_bias
+xbias vdd 0 pd pdb fast irep ledrx_bias
 
 * REPLICA STAND-IN
 vmr irep vrep 0
@@ -25,17 +25,12 @@ xmrb1 xrb vrep sb 0 sg13_lv_nmos w=36u l=0.13u ng=18 rfmode=1
 xmrb2 vrep cg xrb 0 sg13_lv_nmos w=36u l=0.13u ng=18 rfmode=1
 xmrsw sb fast 0 0 sg13_lv_nmos w=100u l=0.13u ng=20
 
-* VCAS GENERATOR STAND-IN
-vmc icas vcasb 0
-xmc vcasb vcasb 0 0 sg13_lv_nmos w=1u l=4u ng=1
-xmcb vcasb vcasb sc 0 sg13_lv_nmos w=9u l=4u ng=9
-xmcsw sc fast 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-
-.option method=gear reltol=1e-4
+* rshunt as in the ac bench: Newton failed at ss_cold without it (see doc/failures.md).
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .control
 set num_threads=1
-save i(vsup) i(vmr) i(vmc) v(vrep) v(vcasb)
+save i(vsup) i(vmr) v(vrep)
 
 * OPERATING POINT WITH PD LOW
 op
@@ -45,7 +40,6 @@ echo "irep_op_ua = $&irep_op_ua"
 tran 0.05n 2800n 0 0.2n
 
 let irep = i(vmr)*1e6
-let icas = i(vmc)*1e6
 let isup = -i(vsup)*1e6
 
 * POWER-DOWN CURRENT
@@ -53,9 +47,7 @@ meas tran ipd_ua avg isup from=1100n to=1200n
 
 * SETTLED OUTPUTS
 meas tran irep_ua avg irep from=1450n to=1500n
-meas tran icas_ua avg icas from=1450n to=1500n
 meas tran vrep_v avg v(vrep) from=1450n to=1500n
-meas tran vcasb_v avg v(vcasb) from=1450n to=1500n
 meas tran idd_ua avg isup from=1450n to=1500n
 
 * START-UP
@@ -66,11 +58,8 @@ echo "startup_ns = $&startup_ns"
 
 * BOOST
 meas tran irep_boost_ua avg irep from=1580n to=1600n
-meas tran icas_boost_ua avg icas from=1580n to=1600n
 let boost_ratio = irep_boost_ua/irep_ua
-let icas_boost_ratio = icas_boost_ua/icas_ua
 echo "boost_ratio = $&boost_ratio"
-echo "icas_boost_ratio = $&icas_boost_ratio"
 let boost_error = abs(irep/irep_boost_ua - 1)
 meas tran t_boost when boost_error=0.05 fall=last from=1500n to=1600n
 let boost_ns = (t_boost - 1500.05n)*1e9

@@ -12,6 +12,8 @@ ledrx_pd enable buffer, one-shot and clamps
 
 .option method=gear reltol=1e-4
 .csparam vdd_half={vdd/2}
+.csparam vdd_tenth={vdd/10}
+.csparam vdd_ninety={0.9*vdd}
 .csparam vdig_half={vdig/2}
 
 * SUPPLIES
@@ -23,23 +25,30 @@ vlogic vdig 0 {vdig}
 vstim stim 0 pwl(0 0 100n 0 100.1n {vdig} 400n {vdig} 400.1n 0 600n 0 600.1n {vdig} 800n {vdig} 800.1n 0)
 xdriver en stim vdig 0 sg13g2_buf_1
 
-xdut vdd 0 en pd pdb fast fastb g vcas vcasb ledrx_pd
+xdut vdd 0 en pd pdb fast fastb g vcas ledrx_pd
 
 * LOADS
 xload_fast fast 0 cap_cmim w=11.55u l=11.55u
 xload_fastb fastb 0 cap_cmim w=11.55u l=11.55u
-xload_pd pd 0 cap_cmim w=5.77u l=5.77u
-xload_pdb pdb 0 cap_cmim w=5.77u l=5.77u
+* The gates that pd and pdb drive in the bias and the core, with 20 fF of wire on each line
+xgate_vbn 0 pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate_hold 0 pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xgate_vbp vdd pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgate_vpr vdd pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xgate_su 0 pdb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xgate_foot 0 pdb 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+xgate_pdhn 0 pdb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xgate_pdhp vdd pdb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xwire_pd pd 0 cap_cmim w=3.65u l=3.65u
+xwire_pdb pdb 0 cap_cmim w=3.65u l=3.65u
 xload_g g 0 cap_cmim w=46.9u l=46.9u
 xbias_g g vrep 0 rppd w=0.5u l=77.6u b=0
 vrep vrep 0 0.65
 xload_vcas vcas 0 cap_cmim w=36.5u l=36.5u
-xsource_vcasb vcasb vcasref 0 rppd w=1u l=19.1u b=0
-vcasref vcasref 0 1.0
 
 .control
 set num_threads=1
-save en pd pdb fast fastb g vcas vcasb vsupply#branch
+save v(vdd) en pd pdb fast fastb g vcas vsupply#branch
 tran 20p 2u
 
 * WAKE-UP
@@ -47,10 +56,11 @@ meas tran t_en when v(en)=vdig_half rise=1
 meas tran t_fast_rise when v(fast)=vdd_half rise=1
 meas tran t_fast_fall when v(fast)=vdd_half fall=1
 meas tran t_pd when v(pd)=vdd_half fall=1
-let gap = v(vcasb) - v(vcas)
+let gap = v(vdd) - v(vcas)
 meas tran t_vcas when gap=5m fall=1
-* vcas_ready_ns is set mostly by the 5 kOhm source resistor, not by the switch.
-meas tran t_ready when v(vcas)=0.995 rise=1
+meas tran t_pd_rise when v(pd)=vdd_half rise=1
+meas tran t_pd_fall10 when v(pd)=vdd_tenth fall=1
+meas tran t_pd_fall90 when v(pd)=vdd_ninety fall=1
 meas tran t_en2 when v(en)=vdig_half rise=2
 meas tran t_fast_rise2 when v(fast)=vdd_half rise=2
 meas tran t_fast_fall2 when v(fast)=vdd_half fall=2
@@ -66,12 +76,12 @@ let tp2_ns = (t_fast_fall2 - t_fast_rise2) * 1e9
 let fast_delay_ns = (t_fast_rise - t_en) * 1e9
 let pd_delay_ns = (t_pd - t_en) * 1e9
 let vcas_settle_ns = (t_vcas - t_en) * 1e9
-let vcas_ready_ns = (t_ready - t_en) * 1e9
+let pd_fall_ns = (t_pd_fall10 - t_pd_fall90) * 1e9
 let fast_off_mv = fast_off * 1e3
 let g_clamp_mv = g_off * 1e3
 let vcas_clamp_mv = vcas_off * 1e3
 let ipd_ua = -isupply * 1e6
-print tp_ns tp2_ns fast_delay_ns pd_delay_ns vcas_settle_ns vcas_ready_ns fast_off_mv g_clamp_mv vcas_clamp_mv ipd_ua
+print tp_ns tp2_ns fast_delay_ns pd_delay_ns vcas_settle_ns pd_fall_ns fast_off_mv g_clamp_mv vcas_clamp_mv ipd_ua
 .endc
 
 .end

@@ -1,7 +1,7 @@
 * ledrx_replica bench: current tracking, gate switch resistance and boosted charge of g
 
 .param vdd=1.2
-.param irepdc=125u icasdc=25u
+.param irepdc=125u
 .param fastdc=0 itest=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -20,14 +20,13 @@ vfastb fastb 0 dc {(1-fastdc)*vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0 45n 0 45.1n {vdd}
 * BIAS STAND-IN
 iirep vdd sirep dc {irepdc*(1+9*fastdc)} pwl(0 0 5n 0 5.1n {10*irepdc} 45n {10*irepdc} 45.1n {irepdc})
 virep sirep irep 0
-iicas vdd icas dc {icasdc*(1+9*fastdc)} pwl(0 0 5n 0 5.1n {10*icasdc} 45n {10*icasdc} 45.1n {icasdc})
 
 * DEVICE UNDER TEST
-xrep vdd 0 irep icas fast fastb g vcas vcasb ledrx_replica
+xrep vdd 0 irep fast fastb g vcas pd ledrx_replica
 
 * POWER-DOWN SWITCHES
-* Stand-ins for ledrx_pd. The vcas switch passes about 100 uA at a source of 0.65 V while Ccas charges.
-xsvcas vcasb pd vcas vdd sg13_lv_pmos w=10u l=0.13u ng=2
+* Stand-ins for ledrx_pd, which drives vcas to vdd while enabled.
+xsvcas vcas pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xclvcas vcas pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xclg g pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 itg g 0 dc {itest}
@@ -47,14 +46,12 @@ ld vdl d 3n
 
 .control
 set num_threads=1
-save v(g) v(irep) v(vcas) v(vcasb) v(icas) v(x) v(xrep.xr) i(vid) i(virep)
+save v(g) v(irep) v(vcas) v(x) v(xrep.xr) i(vid) i(virep)
 
 * NORMAL OPERATION
 op
 set gfinal = $&v(g)
 echo "vrep_v = $&v(irep)"
-echo "vcasb_v = $&v(vcasb)"
-echo "icas_v = $&v(icas)"
 echo "vx_v = $&v(x)"
 echo "vxr_v = $&v(xrep.xr)"
 let ratio = i(vid)/i(virep)
@@ -101,21 +98,18 @@ alterparam vdd=1.08
 reset
 op
 let ratio_1v08 = i(vid)/i(virep)
-echo "vcasb_1v08_v = $&v(vcasb)"
 echo "vx_1v08_v = $&v(x)"
 echo "ratio_1v08 = $&ratio_1v08"
 alterparam vdd=1.2
 reset
 op
 let ratio_1v20 = i(vid)/i(virep)
-echo "vcasb_1v20_v = $&v(vcasb)"
 echo "vx_1v20_v = $&v(x)"
 echo "ratio_1v20 = $&ratio_1v20"
 alterparam vdd=1.32
 reset
 op
 let ratio_1v32 = i(vid)/i(virep)
-echo "vcasb_1v32_v = $&v(vcasb)"
 echo "vx_1v32_v = $&v(x)"
 echo "ratio_1v32 = $&ratio_1v32"
 .endc

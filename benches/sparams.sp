@@ -23,8 +23,8 @@ xdut vdd 0 en rfin rfout ledrx
 xmixer rfout mg vmix 0 ledrx_mixer
 vport2 mg 0 dc 0.45 ac 0 portnum 2 z0 50
 
-* At the default reltol the operating point failed at ss_cold (see doc/failures.md).
-.options reltol=1e-4
+* rshunt as in the ac bench: Newton failed at ss_cold without it (see doc/failures.md).
+.options reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 op

@@ -25,10 +25,11 @@ xmixer rfout mg vmix 0 ledrx_mixer
 
 .options method=gear reltol=1e-4
 * 10 ps step: at 20 ps the tt tone gain came out 0.2 dB low (signoff sim, schematic).
+* 300 ns holds the wake-up and the 100 ns final window, so the extracted run stays short.
 .control
 set num_threads=1
-save v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast)
-tran 10p 600n 0 10p
-wrdata wake.txt v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast)
+save v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast) v(xdut.xic.vcas)
+tran 10p 300n 0 10p
+wrdata wake.txt v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast) v(xdut.xic.vcas)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt ledrx_bias vdd vss pd pdb fast irep icas
+.subckt ledrx_bias vdd vss pd pdb fast irep
 
 * BETA MULTIPLIER
 xmn1 vbn vbn foot vss sg13_lv_nmos w=6u l=0.5u ng=2       ; moderate inversion at 25 uA, unit finger 3 um
@@ -21,7 +21,7 @@ xmnc1 nc nc foot vss sg13_lv_nmos w=12u l=0.5u ng=4       ; quarter density of x
 xmsu_pu sense vss vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1  ; weak pull-up, about 1 uA while running
 xmsu_det sense vbn foot vss sg13_lv_nmos w=3u l=0.5u ng=1 ; trips early to limit the vbn overshoot
 xmsu_inj vbp sense inj vss sg13_lv_nmos w=2u l=0.5u ng=1  ; pulls vbp down while sense is high
-xmsu_en inj pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; opens the injection path in power-down
+xmsu_en inj pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; opens the injection path in power-down, small so the pdb edge pulls inj only 40 mV below vss
 
 * In power-down the detector sees zero current and sense sits at vdd, so xmsu_en
 * must cut the injection path. Otherwise it would pull against xmpd_vbp.
@@ -29,11 +29,12 @@ xmsu_en inj pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; opens the injection 
 * POWER-DOWN
 xmpd_vbp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmpd_vbn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmpd_vpr vpr pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmpd_vpc vpc pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmpd_vpr vpr pdb headr vdd sg13_lv_pmos w=2u l=0.13u ng=1      ; to headr, not vdd, so the open head cannot be lifted
+xmpd_rb rb pdb headr vdd sg13_lv_pmos w=4u l=0.13u ng=2        ; holds the boost drain, which vpr's rise would couple above vdd
 xmpd_foot foot pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4      ; about 7 mV at tt
-xmpd_headr headr pd vdd vdd sg13_lv_pmos w=200u l=0.2u ng=20    ; about 20 mV while boosted
-xmpd_headc headc pd vdd vdd sg13_lv_pmos w=50u l=0.2u ng=5
+xmpd_headr headr pdh vdd vdd sg13_lv_pmos w=200u l=0.2u ng=20   ; about 20 mV while boosted
+xpdh_n pdh pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1           ; own driver for the 0.5 pF head gate
+xpdh_p pdh pdb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * The foot and head switches stack with the mirror devices in power-down. The
 * L = 0.5 um NMOS leak about 25 nA/um at ff_hot, so pulling the gate lines
@@ -46,17 +47,6 @@ xmp3 vpr vpr headr vdd sg13_lv_pmos w=30u l=0.3u ng=6     ; L = 0.3 um trades li
 xmp4 irep vpr headr vdd sg13_lv_pmos w=30u l=0.3u ng=6    ; 1 to 1 with xmp3
 xmp5 rb vpr headr vdd sg13_lv_pmos w=270u l=0.3u ng=54    ; boost, nine times xmp4
 xsw_r irep fastb rb vdd sg13_lv_pmos w=90u l=0.2u ng=18   ; L = 0.2 um for leakage, source only 0.7 V above vss
-
-* ICAS MIRROR
-xmn4 n4 vbn foot vss sg13_lv_nmos w=6u l=0.5u ng=2        ; 25 uA into the icas diode
-xmc4 vpc vcn n4 vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmp6 vpc vpc headc vdd sg13_lv_pmos w=48u l=0.2u ng=8     ; weak inversion, saturates at about 0.1 V
-xmp7 icas vpc headc vdd sg13_lv_pmos w=48u l=0.2u ng=8    ; 1 to 1 with xmp6
-xmp8 cb vpc headc vdd sg13_lv_pmos w=432u l=0.2u ng=72    ; boost, nine times xmp7
-xsw_c icas fastb cb vdd sg13_lv_pmos w=15u l=0.2u ng=3
-
-* The boost switches sit at the drains, so the boost legs keep their channels
-* while off and the gate lines see only a short kick when fast rises.
 
 * BOOST CONTROL
 xmfb_p fastb fast vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; switch gates settle in about 0.1 ns

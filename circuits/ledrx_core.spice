@@ -1,4 +1,4 @@
-.subckt ledrx_core vdd vss rfin g s d vcas
+.subckt ledrx_core vdd vss rfin g s d vcas x pd
 
 * DC BLOCK AND GATE NETWORK
 xcb rfin g cap_cmim w=44.7u l=44.7u                     ; 3 pF, 22 ohm at f0, absorbed into Lg
@@ -75,6 +75,11 @@ xm2_29 d vcas x vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xm2_30 d vcas x vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xm2_31 d vcas x vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xm2_32 d vcas x vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+
+* CASCODE NODE HOLD
+* Holds x at vss in power-down. Without it the falling gates couple x to -0.2 V and M2 sees
+* more than vdd from drain to source for microseconds. x is a 30 ohm node, so its 1 fF is harmless.
+xhold_x x pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * CASCODE GATE BYPASS
 xccas vcas vss cap_cmim w=36.5u l=36.5u                 ; 2 pF, AC ground of vcas

@@ -6,10 +6,10 @@
 .subckt ledrx_ic vdd vss en rfin s d
 
 * BLOCKS
-xbias vdd vss pd pdb fast vrep icas ledrx_bias
-xreplica vdd vss vrep icas fast fastb g vcas vcasb ledrx_replica
-xcore vdd vss rfin g s d vcas ledrx_core
-xpd vdd vss en pd pdb fast fastb g vcas vcasb ledrx_pd
+xbias vdd vss pd pdb fast vrep ledrx_bias
+xreplica vdd vss vrep fast fastb g vcas pd ledrx_replica
+xcore vdd vss rfin g s d vcas x pd ledrx_core
+xpd vdd vss en pd pdb fast fastb g vcas ledrx_pd
 
 * WIRE LOAD ESTIMATES
 * Plain capacitors until the cell is drawn and extracted; they leave this netlist then.

@@ -1,4 +1,4 @@
-.subckt ledrx_pd vdd vss en pd pdb fast fastb g vcas vcasb
+.subckt ledrx_pd vdd vss en pd pdb fast fastb g vcas
 
 * ENABLE BUFFER
 xpd_n pd en vss vss sg13_lv_nmos w=2u l=0.13u ng=1          ; pd edge under 100 ps into about 65 fF
@@ -29,7 +29,7 @@ xfastb_p fastb pulse vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * CLAMPS AND VCAS SWITCH
 xclamp_g g pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1           ; holds g against leakage only, about 1 fF of junction at g
-xvcas_on vcas pd vcasb vdd sg13_lv_pmos w=8u l=0.13u ng=2      ; about 370 Ohm at vcasb 1.0 V at ss_cold
+xvcas_on vcas pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2        ; charges Ccas to vdd in about 1 ns
 xvcas_off vcas pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1       ; empties Ccas in a few ns after en falls
 
 .ends ledrx_pd
