@@ -42,7 +42,7 @@ xpdh_p pdh pdb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * IREP MIRROR
 xmn3 n3 vbn foot vss sg13_lv_nmos w=30u l=0.5u ng=10      ; 125 uA, sets how fast vpr recovers when the boost switches
-xmc3 vpr vcn n3 vss sg13_lv_nmos w=30u l=0.13u ng=10
+xmc3 vpr vcn n3 vss sg13_lv_nmos w=60u l=0.13u ng=20     ; half the density of the other cascodes, lifts n3 towards vbn
 xmp3 vpr vpr headr vdd sg13_lv_pmos w=30u l=0.3u ng=6     ; L = 0.3 um trades line capacitance against vdd rejection
 xmp4 irep vpr headr vdd sg13_lv_pmos w=30u l=0.3u ng=6    ; 1 to 1 with xmp3
 xmp5 rb vpr headr vdd sg13_lv_pmos w=270u l=0.3u ng=54    ; boost, nine times xmp4
