@@ -1,13 +1,13 @@
 PYTHON ?= python3
 F0 ?= 2.44e9
 CONFIG := signoff/ledrx.toml
-MACRO_BENCHES := ac sparams noise wake supply startup compression
-BLOCK_BENCHES := bias replica pd rppd_noise
+MACRO_BENCHES := ac sparams noise wake supply startup compression stress
+BLOCK_BENCHES := bias replica pd rppd_noise headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MC_SAMPLES ?= 200
 
-.PHONY: tables size typ sparams blocks mc corners crossings layout test check clean
+.PHONY: tables size typ sparams blocks mc corners crossings layout test check clean picture drc lvs pex
 
 tables: build/tables/nmos_tt.npz
 
@@ -32,7 +32,7 @@ blocks:
 
 # Outside CI, two cores each
 mc:
-	signoff sim $(CONFIG) ac sparams --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
+	signoff sim $(CONFIG) ac sparams headroom --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
 	$(PYTHON) -m ledrx.mismatch build/mc/spec --samples $(MC_SAMPLES)
 
 corners:
@@ -56,3 +56,15 @@ check: test
 
 clean:
 	rm -rf build
+
+picture: layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
+drc: layout
+	signoff run signoff/ledrx_ic.toml --only drc
+
+lvs: layout
+	signoff run signoff/ledrx_ic.toml --only lvs
+
+pex: layout
+	signoff run signoff/ledrx_ic.toml --only pex,spec

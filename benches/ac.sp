@@ -22,23 +22,15 @@ xcoil src rfin 0 ledrx_gate_coil
 xdut vdd 0 en rfin rfout ledrx
 xmixer rfout mg vmix 0 ledrx_mixer
 
-* REPLICA CURRENT REFERENCE
-* A second bias, replica and switch set wired as in ledrx_ic, with an ammeter in the irep line.
-xbias_ref vdd 0 pd_ref pdb_ref fast_ref vrep_bias ledrx_bias
-virep vrep_bias vrep_ref 0
-xreplica_ref vdd 0 vrep_ref fast_ref fastb_ref g_ref vcas_ref pd_ref ledrx_replica
-xpd_ref vdd 0 en pd_ref pdb_ref fast_ref fastb_ref g_ref vcas_ref ledrx_pd
-
-* Newton from the zero state hit non-finite values at ss_cold with every other option set tried
-* (see doc/failures.md). rshunt adds 100 pA/V at each node, far below any current measured here.
+* Newton from the zero state hit non-finite values at ss_cold without rshunt (see doc/failures.md).
+* It adds 100 pA/V at each node, far below any current measured here. The core-to-replica
+* ratio is measured in the headroom bench, because a second bias copy here broke the operating point.
 .options reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 op
 let icore_ma = 1e3*v(xdut.ls_loss)/2.56
-let ratio = v(xdut.ls_loss)/2.56/i(virep)
 echo "icore_ma = $&icore_ma"
-echo "ratio = $&ratio"
 echo "mixer_gate_v = $&v(mg)"
 let m1_vds_v = v(xdut.xic.x) - v(xdut.s)
 echo "m1_vds_v = $&m1_vds_v"

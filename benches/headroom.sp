@@ -21,7 +21,8 @@ xdriver enin en vdig 0 ledrx_enable_driver
 * LEAVES AS IN LEDRX_IC
 * The leaves are instantiated here rather than ledrx_ic, so the device probes below keep
 * their schematic names once ledrx_ic is simulated from its extracted netlist.
-xbias vdd 0 pd pdb fast vrep ledrx_bias
+xbias vdd 0 pd pdb fast vrep_bias ledrx_bias
+virep vrep_bias vrep 0
 xreplica vdd 0 vrep fast fastb g vcas pd ledrx_replica
 xcore vdd 0 rfin g s d vcas x pd ledrx_core
 xpd vdd 0 en pd pdb fast fastb g vcas ledrx_pd
@@ -41,6 +42,10 @@ xmixer d mg vmix 0 ledrx_mixer
 set num_threads=1
 op
 
+* CORE TO REPLICA CURRENT
+let ratio = v(ls_loss)/2.56/i(virep)
+echo "ratio = $&ratio"
+
 * MARGINS, VDS LESS VDSS, IN MV
 let margin_m1_mv = 1e3*(abs(@n.xcore.xm1_01.nsg13_lv_nmos[vds]) - abs(@n.xcore.xm1_01.nsg13_lv_nmos[vdss]))
 let margin_m2_mv = 1e3*(abs(@n.xcore.xm2_01.nsg13_lv_nmos[vds]) - abs(@n.xcore.xm2_01.nsg13_lv_nmos[vdss]))
@@ -59,7 +64,25 @@ let margin_mpc_mv = 1e3*(abs(@n.xbias.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xbias.xm
 let margin_mp3_mv = 1e3*(abs(@n.xbias.xmp3.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp3.nsg13_lv_pmos[vdss]))
 let margin_mp4_mv = 1e3*(abs(@n.xbias.xmp4.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp4.nsg13_lv_pmos[vdss]))
 print margin_m1_mv margin_m2_mv margin_m1r_mv margin_m2r_mv margin_mn1_mv margin_mn2_mv margin_mc2_mv margin_mnc1_mv margin_mnc2_mv margin_mn3_mv margin_mc3_mv margin_mp1_mv margin_mp2_mv margin_mpc_mv margin_mp3_mv margin_mp4_mv
-compose margins values $&margin_m1_mv $&margin_m2_mv $&margin_m1r_mv $&margin_m2r_mv $&margin_mn1_mv $&margin_mn2_mv $&margin_mc2_mv $&margin_mnc1_mv $&margin_mnc2_mv $&margin_mn3_mv $&margin_mc3_mv $&margin_mp1_mv $&margin_mp2_mv $&margin_mpc_mv $&margin_mp3_mv $&margin_mp4_mv
+
+* Built element by element, because compose reads a negative value as a subtraction. M2r is
+* left out: with its gate on vdd and its drain on vrep it runs in triode at tt and the fast corners.
+let margins = vector(15)
+let margins[0] = margin_m1_mv
+let margins[1] = margin_m2_mv
+let margins[2] = margin_m1r_mv
+let margins[3] = margin_mn1_mv
+let margins[4] = margin_mn2_mv
+let margins[5] = margin_mc2_mv
+let margins[6] = margin_mnc1_mv
+let margins[7] = margin_mnc2_mv
+let margins[8] = margin_mn3_mv
+let margins[9] = margin_mc3_mv
+let margins[10] = margin_mp1_mv
+let margins[11] = margin_mp2_mv
+let margins[12] = margin_mpc_mv
+let margins[13] = margin_mp3_mv
+let margins[14] = margin_mp4_mv
 let headroom_min_mv = vecmin(margins)
 echo "headroom_min_mv = $&headroom_min_mv"
 .endc

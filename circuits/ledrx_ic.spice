@@ -11,11 +11,4 @@ xreplica vdd vss vrep fast fastb g vcas pd ledrx_replica
 xcore vdd vss rfin g s d vcas x pd ledrx_core
 xpd vdd vss en pd pdb fast fastb g vcas ledrx_pd
 
-* WIRE LOAD ESTIMATES
-* Plain capacitors until the cell is drawn and extracted; they leave this netlist then.
-cwire_g g vss 10f
-cwire_s s vss 15f
-cwire_d d vss 20f
-cwire_vcas vcas vss 10f
-cwire_vrep vrep vss 10f
 .ends ledrx_ic

@@ -10,7 +10,7 @@ from .runs import folder_figures, single
 FIGURES = (
     ("ac", "av_db", "low"),
     ("sparams", "s11_db", "high"),
-    ("ac", "ratio", "spread"),          # core-to-replica current ratio, worst farthest from the mean
+    ("headroom", "ratio", "spread"),    # core-to-replica current ratio, worst farthest from the mean
 )
 
 

@@ -12,7 +12,10 @@ def lay_out(spec, av=AV, s11=S11, ratio=RATIO):
     for sample, (gain, reflection, current) in enumerate(zip(av, s11, ratio), start=1):
         ac = spec / "ac" / f"tt_sample_{sample}"
         ac.mkdir(parents=True)
-        (ac / "run.log").write_text(f"icore_ma = 3.7\nratio = {current}\nav_db               =  {gain}\n")
+        (ac / "run.log").write_text(f"icore_ma = 3.7\nav_db               =  {gain}\n")
+        headroom = spec / "headroom" / f"tt_sample_{sample}"
+        headroom.mkdir(parents=True)
+        (headroom / "run.log").write_text(f"ratio = {current}\nheadroom_min_mv = 90\n")
         sp = spec / "sparams" / f"tt_sample_{sample}"
         sp.mkdir(parents=True)
         (sp / "run.log").write_text("mixer_gate_v = 0.45\n")

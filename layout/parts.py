@@ -1,0 +1,184 @@
+import math
+import os
+
+import gdstk
+import numpy
+
+DEVICES = os.path.join("build", "layout", "devices")
+GRID = 0.005
+
+LAYERS = {  # name: (layer, drawing datatype)
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+TEXT = 25
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def device(library, name):
+    """The cell that devices.py wrote for name, read once into library."""
+    for cell in library.cells:
+        if cell.name == name:
+            return cell
+    path = os.path.join(DEVICES, name + ".gds")
+    if not os.path.exists(path):
+        raise SystemExit(f"{path} is missing: run devices.py in KLayout first")
+    cell = next(cell for cell in gdstk.read_gds(path).cells if cell.name == name)
+    library.add(cell)
+    return cell
+
+
+def place(cell, library, name, x, y):
+    cell.add(gdstk.Reference(device(library, name), (snap(x), snap(y))))
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+
+
+def wire(cell, layer, start, end, width, vertical_first=False):
+    """A straight or L-shaped wire from start to end, with square ends that cover both points."""
+    (x0, y0), (x1, y1), half = start, end, width / 2
+    corner = (x0, y1) if vertical_first else (x1, y0)
+    for (ax, ay), (bx, by) in ((start, corner), (corner, end)):
+        if (ax, ay) != (bx, by):
+            rect(cell, layer, min(ax, bx) - half, min(ay, by) - half, max(ax, bx) + half, max(ay, by) + half)
+
+
+def vias(cell, x0, y0, x1, y1):
+    """As many Via1 as fit in a box with 0.05 um of Metal1 and Metal2 enclosure, centred."""
+    size, space, enclosure = 0.19, 0.22, 0.05
+
+    def count(length, gap):
+        return int((length - 2 * enclosure + gap) / (size + gap) + 1e-6)
+
+    columns, rows, across = count(x1 - x0, space), count(y1 - y0, space), space
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no Via1 fits in {x0}, {y0}, {x1}, {y1}")
+    # An array of more than 3 x 3 needs the wider array space of V1.b1 in one direction.
+    if columns > 3 and rows > 3:
+        across = 0.29
+        columns = count(x1 - x0, across)
+    left = (x0 + x1 - columns * (size + across) + across) / 2
+    bottom = (y0 + y1 - rows * (size + space) + space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = snap(left + column * (size + across)), snap(bottom + row * (size + space))
+            rect(cell, "Via1", x, y, x + size, y + size)
+
+
+def label(cell, layer, text, x, y):
+    number = LAYERS[layer][0]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=TEXT))
+
+
+# RULE FIGURES
+
+def _polygons(cell, layer):
+    number, datatype = LAYERS[layer]
+    return cell.get_polygons(layer=number, datatype=datatype)
+
+
+def _merged(polygons):
+    """Shapes that touch or overlap, joined into one."""
+    if not polygons:
+        return []
+    grown = gdstk.offset(polygons, 0.001, join="miter", use_union=True)
+    return gdstk.offset(grown, -0.001, join="miter")
+
+
+def _inside(points, polygon):
+    return numpy.array(gdstk.inside([tuple(point) for point in points], [polygon]), dtype=bool)
+
+
+def _point_distance(points, polygon):
+    """Distance from each point to a polygon's outline, zero inside."""
+    corners = polygon.points
+    starts, ends = corners, numpy.roll(corners, -1, axis=0)
+    edge = ends - starts
+    length = numpy.maximum((edge ** 2).sum(axis=1), 1e-18)
+    offset = points[:, None, :] - starts[None, :, :]
+    along = numpy.clip((offset * edge[None]).sum(axis=2) / length[None], 0, 1)
+    nearest = starts[None] + along[..., None] * edge[None]
+    distance = numpy.sqrt(((points[:, None, :] - nearest) ** 2).sum(axis=2)).min(axis=1)
+    inside = _inside(points, polygon)
+    return numpy.where(inside, 0.0, distance)
+
+
+def _space(one, other):
+    """Smallest distance between the outlines of two polygons that do not touch."""
+    return float(min(_point_distance(one.points, other).min(), _point_distance(other.points, one).min()))
+
+
+def _near(one, other, reach):
+    (ax0, ay0), (ax1, ay1) = one.bounding_box()
+    (bx0, by0), (bx1, by1) = other.bounding_box()
+    return ax0 - reach < bx1 and bx0 - reach < ax1 and ay0 - reach < by1 and by0 - reach < ay1
+
+
+def tie_distance(cell, step=0.5):
+    """Largest distance from N+ Activ outside an NWell to the nearest substrate tie, taken at the
+    corners of each N+ area and on a grid of step um inside it."""
+    activ = _merged(_polygons(cell, "Activ"))
+    implant = _polygons(cell, "pSD")
+    wells = _polygons(cell, "NWell")
+    ties = gdstk.boolean(gdstk.boolean(activ, implant, "and"), wells, "not")
+    diffusion = gdstk.boolean(gdstk.boolean(activ, implant, "not"), wells, "not")
+    if not diffusion:
+        return None
+    if not ties:
+        return math.inf
+    worst = 0.0
+    for polygon in diffusion:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        grid = numpy.array([(x, y) for x in numpy.append(numpy.arange(x0, x1, step), x1)
+                            for y in numpy.append(numpy.arange(y0, y1, step), y1)])
+        points = numpy.vstack([polygon.points, grid[_inside(grid, polygon)]])
+        nearest = numpy.min([_point_distance(points, tie) for tie in ties], axis=0)
+        worst = max(worst, float(nearest.max()))
+    return worst
+
+
+def wide_space(cell, layer, width, reach=5.0):
+    """Whether layer has a part wider than width, and the smallest space between such a part and another shape.
+
+    The parallel-run condition of the rules is not applied, so the figure can only be smaller than the
+    space the deck measures."""
+    merged = _merged(_polygons(cell, layer))
+    half = width / 2 + 0.001
+    found, smallest = False, None
+    for index, polygon in enumerate(merged):
+        wide = gdstk.offset(gdstk.offset(polygon, -half, join="miter"), half, join="miter")
+        if not wide:
+            continue
+        found = True
+        for other_index, other in enumerate(merged):
+            if other_index == index or not _near(polygon, other, reach):
+                continue
+            for part in wide:
+                if _near(part, other, reach):
+                    space = _space(part, other)
+                    smallest = space if smallest is None else min(smallest, space)
+    return found, smallest
+
+
+def print_figures(cell):
+    distance = tie_distance(cell)
+    print("LATCH-UP")
+    print(f"  N+ Activ outside a well to the nearest substrate tie, largest   "
+          + ("no N+ Activ" if distance is None else f"{distance:7.3f} um   (LU.b 20 um)"))
+    print("WIDE-LINE SPACE")
+    classes = [("Metal1", 0.3, "M1.e 0.22 um"), ("Metal1", 10.0, "M1.f 0.6 um")]
+    for n in range(2, 6):
+        classes += [(f"Metal{n}", 0.39, f"M{n}.e 0.24 um"), (f"Metal{n}", 10.0, f"M{n}.f 0.6 um")]
+    classes += [("TopMetal2", 5.0, "TM2.bR 5 um")]
+    for layer, width, rule in classes:
+        found, space = wide_space(cell, layer, width)
+        shown = "no such line" if not found else "no neighbour within 5 um" if space is None else f"{space:7.3f} um"
+        print(f"  {layer:9} wider than {width:5.2f} um, smallest space beside it   {shown}   ({rule})")
