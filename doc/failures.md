@@ -29,3 +29,10 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **Peak gain fell at 2.37 GHz.** The drain node carries more capacitance than `make size` estimates (the replica and mixer loading and the M2 junctions), so the 1.24 pF of Cd was 85 fF too large. Cd is now 1.15 pF, and the ac bench puts the peak at 2.43 GHz at tt.
 - **The startup bench stopped with "timestep too small" where macro b's fast fell.** With 10 ns steps the step collapsed at that edge at some corners and not others: at tt and ss_cold with `reltol=1e-4`, and at ss_hot and ff_hot (then ff_cold with other options) at the default reltol. Each macro alone ran through, and so does the wake bench, which takes 10 ps steps. The startup deck now takes 1 ns steps with `reltol=1e-4`, a 10 us supply ramp and a 12 us run. Runs of the startup deck by hand in copies of the signoff run folders gave ibias_ratio = 1.00 at all five corners, in about 2 minutes each.
 - **The operating point failed at ss_cold in the sparams and noise benches.** With the configuration's options gone, those decks ran at the default reltol, and gmin and source stepping both failed at the first `op` (ss, 1.08 V on the macro, 1.32 V on the enable buffer, -40 C). The ac, sparams and noise decks now set `reltol=1e-4` themselves, and `signoff sim` at ss_cold gives S11 -13.4 dB and NF 1.84 dB.
+
+## Review repairs
+
+- **M1 ran in triode with the vcas generator.** The headroom bench gave M1 -9 mV of saturation margin at tt and -38 mV at ss_cold, because the generator's offset put x at 0.15 V. A longer source resistor in the generator raised x, but the icas mirror then left saturation at ss_hot (-32 to -82 mV) and the replica's M2r went into triode at ff_hot. vcas is now driven to vdd by the pd block's PMOS, and the generator and the icas mirror are gone. M1 keeps 160 to 440 mV and M1r 133 to 343 mV at the five corners.
+- **The operating point failed at ss_cold.** Newton, gmin stepping, source stepping and the transient operating point all ended in non-finite node voltages in the ac and bias decks. Options that helped (pivrel, nodesets, other rshunt values) stopped helping after any small change to the circuit, and `optran` settled the reference copy in a wrong state (ratio 22 to 65). The decks now set rshunt=1e10, and the ac deck no longer carries a second bias, replica and pd for the current ratio, which the headroom bench now measures. The root cause was not found.
+- **Nodes left the rails at power-down.** The stress bench found the boost drain rb 0.16 V above vdd with xsw_r over 1.35 V for 594 ns (ff_cold), the start-up node inj 0.13 V below vss, and the replica nodes xb and xr up to 0.14 V below vss while vrep decayed. rb is held to the head in power-down, xmsu_en is smaller, xb is held on fastb and xr on pd, as x is in the core.
+- **headroom_min_mv hid negative margins.** ngspice's compose read a negative value as a subtraction from the one before. The vector is now built element by element.
