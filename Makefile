@@ -6,6 +6,7 @@ BLOCK_BENCHES := bias replica pd rppd_noise headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MC_SAMPLES ?= 200
+CORES ?= 2
 
 .PHONY: tables size typ sparams blocks mc corners crossings layout test check clean picture drc lvs pex
 
@@ -30,16 +31,16 @@ blocks:
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-# Outside CI, two cores each
+# Outside CI, on CORES cores each
 mc:
-	signoff sim $(CONFIG) ac sparams headroom --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
+	signoff sim $(CONFIG) ac sparams headroom --corner tt --samples $(MC_SAMPLES) -j $(CORES) --out build/mc
 	$(PYTHON) -m ledrx.mismatch build/mc/spec --samples $(MC_SAMPLES)
 
 corners:
-	$(PYTHON) -m ledrx.corners --config $(CONFIG) --out build/corners --cores 2
+	$(PYTHON) -m ledrx.corners --config $(CONFIG) --out build/corners --cores $(CORES)
 
 crossings:
-	$(PYTHON) -m ledrx.crossings --config $(CONFIG) --workers 2
+	$(PYTHON) -m ledrx.crossings --config $(CONFIG) --workers $(CORES)
 
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py

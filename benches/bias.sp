@@ -9,11 +9,10 @@ ledrx_bias bench: start-up, mirror outputs, boost and power-down current
 * SUPPLY AND CONTROLS
 vsup vdd 0 {vdd}
 vcg cg 0 1.0
-vpd pd 0 pwl(0 0 100n 0 100.1n {vdd} 1200n {vdd} 1200.1n 0 1700n 0 1700.1n {vdd} 2700n {vdd} 2700.1n 0)
 vpdb pdb 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 1200n 0 1200.1n {vdd} 1700n {vdd} 1700.1n 0 2700n 0 2700.1n {vdd})
 vfast fast 0 pwl(0 0 1500n 0 1500.1n {vdd} 1600n {vdd} 1600.1n 0 2700n 0 2700.1n {vdd} 2740n {vdd} 2740.1n 0)
 
-xbias vdd 0 pd pdb fast irep ledrx_bias
+xbias vdd 0 pdb fast irep ledrx_bias
 
 * REPLICA STAND-IN
 vmr irep vrep 0
@@ -26,7 +25,7 @@ xmrb2 vrep cg xrb 0 sg13_lv_nmos w=36u l=0.13u ng=18 rfmode=1
 xmrsw sb fast 0 0 sg13_lv_nmos w=100u l=0.13u ng=20
 
 * rshunt as in the ac bench: Newton failed at ss_cold without it (see doc/failures.md).
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-4 rshunt=1e10 klu
 
 .control
 set num_threads=1

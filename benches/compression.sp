@@ -23,7 +23,10 @@ xcoil src rfin 0 ledrx_gate_coil
 xdut vdd 0 en rfin rfout ledrx
 xmixer rfout mg vmix 0 ledrx_mixer
 
-.options method=gear reltol=1e-4
+* Without rshunt the extracted cell's operating point failed at ss_cold, gmin and source stepping
+* included (see doc/failures.md). It adds 1 pA/V at each node.
+* KLU gives the same waveforms as the default solver in about 60% of the time.
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 set num_threads=1
 save v(mg)

@@ -21,7 +21,7 @@ xdriver enin en vdig 0 ledrx_enable_driver
 * LEAVES AS IN LEDRX_IC
 * The leaves are instantiated here rather than ledrx_ic, so the device probes below keep
 * their schematic names once ledrx_ic is simulated from its extracted netlist.
-xbias vdd 0 pd pdb fast vrep_bias ledrx_bias
+xbias vdd 0 pdb fast vrep_bias ledrx_bias
 virep vrep_bias vrep 0
 xreplica vdd 0 vrep fast fastb g vcas pd ledrx_replica
 xcore vdd 0 rfin g s d vcas x pd ledrx_core
@@ -37,7 +37,7 @@ xcoil src rfin 0 ledrx_gate_coil
 xmixer d mg vmix 0 ledrx_mixer
 
 * rshunt as in the ac bench: Newton failed at ss_cold without it (see doc/failures.md).
-.options reltol=1e-4 rshunt=1e10
+.options reltol=1e-4 rshunt=1e10 klu
 .control
 set num_threads=1
 op
@@ -65,24 +65,30 @@ let margin_mp3_mv = 1e3*(abs(@n.xbias.xmp3.nsg13_lv_pmos[vds]) - abs(@n.xbias.xm
 let margin_mp4_mv = 1e3*(abs(@n.xbias.xmp4.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp4.nsg13_lv_pmos[vdss]))
 print margin_m1_mv margin_m2_mv margin_m1r_mv margin_m2r_mv margin_mn1_mv margin_mn2_mv margin_mc2_mv margin_mnc1_mv margin_mnc2_mv margin_mn3_mv margin_mc3_mv margin_mp1_mv margin_mp2_mv margin_mpc_mv margin_mp3_mv margin_mp4_mv
 
+* DRAINS OF THE BIAS MIRROR'S COPIES AGAINST ITS DIODE, IN MV (review R27, no row)
+let n2_below_vbn_mv = 1e3*(v(xbias.vbn) - v(xbias.n2))
+let n3_below_vbn_mv = 1e3*(v(xbias.vbn) - v(xbias.n3))
+echo "n2_below_vbn_mv = $&n2_below_vbn_mv"
+echo "n3_below_vbn_mv = $&n3_below_vbn_mv"
+
 * Built element by element, because compose reads a negative value as a subtraction. M2r is
-* left out: with its gate on vdd and its drain on vrep it runs in triode at tt and the fast corners.
-let margins = vector(15)
+* left out: with its gate on vdd and its drain on vrep it runs in triode at tt and the fast
+* corners. xmnc1 is left out too: it is the triode half of the vcn diode.
+let margins = vector(14)
 let margins[0] = margin_m1_mv
 let margins[1] = margin_m2_mv
 let margins[2] = margin_m1r_mv
 let margins[3] = margin_mn1_mv
 let margins[4] = margin_mn2_mv
 let margins[5] = margin_mc2_mv
-let margins[6] = margin_mnc1_mv
-let margins[7] = margin_mnc2_mv
-let margins[8] = margin_mn3_mv
-let margins[9] = margin_mc3_mv
-let margins[10] = margin_mp1_mv
-let margins[11] = margin_mp2_mv
-let margins[12] = margin_mpc_mv
-let margins[13] = margin_mp3_mv
-let margins[14] = margin_mp4_mv
+let margins[6] = margin_mnc2_mv
+let margins[7] = margin_mn3_mv
+let margins[8] = margin_mc3_mv
+let margins[9] = margin_mp1_mv
+let margins[10] = margin_mp2_mv
+let margins[11] = margin_mpc_mv
+let margins[12] = margin_mp3_mv
+let margins[13] = margin_mp4_mv
 let headroom_min_mv = vecmin(margins)
 echo "headroom_min_mv = $&headroom_min_mv"
 .endc

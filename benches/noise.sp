@@ -24,6 +24,7 @@ xdut vdd 0 en rfin rfout ledrx
 xmixer rfout mg vmix 0 ledrx_mixer
 
 * rshunt as in the ac bench: Newton failed at ss_cold without it (see doc/failures.md).
+* The default solver is kept here, because KLU breaks .noise.
 .options reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1

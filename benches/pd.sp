@@ -10,7 +10,7 @@ ledrx_pd enable buffer, one-shot and clamps
 .include circuits/ledrx_pd.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .csparam vdd_half={vdd/2}
 .csparam vdd_tenth={vdd/10}
 .csparam vdd_ninety={0.9*vdd}

@@ -7,7 +7,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include circuits/ledrx_replica.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 vsup vdd 0 {vdd}
 

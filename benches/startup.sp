@@ -9,9 +9,10 @@ ledrx start-up after a slow supply ramp against an enable edge
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND ENABLE
-* Macro a wakes with its supply, ramped over 10 us with en already high. Macro b has its supply
+* Macro a wakes with its supply, ramped over 4 us with en already high. Macro b has its supply
 * from the start and wakes on an en edge at 1 us.
-vdd_a vdd_a 0 pwl(0 0 10u {vdd})
+* The ramp is two hundred times the bias start-up time (under 20 ns), so it is still quasi-static.
+vdd_a vdd_a 0 pwl(0 0 4u {vdd})
 vdd_b vdd_b 0 {vdd}
 vdig vdig 0 {vdig}
 vmix vmix 0 {vdd}
@@ -32,13 +33,16 @@ xmixer_b rfout_b mg_b vmix 0 ledrx_mixer
 
 * A 1 ns step with reltol 1e-4 carries macro b through the fall of fast at every corner;
 * 10 ns steps collapsed there (see doc/failures.md).
-.options method=gear reltol=1e-4
+* Without rshunt the extracted cell's operating point failed at ss_cold, gmin and source stepping
+* included (see doc/failures.md). It adds 1 pA/V at each node.
+* KLU gives the same waveforms as the default solver in about 60% of the time.
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 set num_threads=1
 save i(vdd_a) i(vdd_b)
-tran 5n 12u 0 1n
-meas tran iramp avg i(vdd_a) from=11u to=12u
-meas tran iedge avg i(vdd_b) from=11u to=12u
+tran 5n 6u 0 1n
+meas tran iramp avg i(vdd_a) from=5u to=6u
+meas tran iedge avg i(vdd_b) from=5u to=6u
 let ibias_ratio = iramp/iedge
 let iramp_ma = -1e3*iramp
 let iedge_ma = -1e3*iedge

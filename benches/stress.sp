@@ -29,7 +29,10 @@ rls ls_loss 0 2.56
 ld rfout ld_loss 3n
 rld ld_loss vdd 4.6
 
-.options method=gear reltol=1e-4
+* Without rshunt the extracted cell's operating point failed at ss_cold, gmin and source stepping
+* included (see doc/failures.md). It adds 1 pA/V at each node.
+* KLU gives the same waveforms as the default solver in about 60% of the time.
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 * The post step takes the devices and their nodes from the flat listing and the voltages from the raw file.
 * nointernals leaves out the compiled models' inner nodes, which are all but 79 of the 3236 vectors.
 * 200 ps step limit: with 1 ns the ff_cold run stopped on a time step too small some 30 ns after en rose.

@@ -1,9 +1,9 @@
-.subckt ledrx_bias vdd vss pd pdb fast irep
+.subckt ledrx_bias vdd vss pdb fast irep
 
 * BETA MULTIPLIER
 xmn1 vbn vbn foot vss sg13_lv_nmos w=6u l=0.5u ng=2       ; moderate inversion at 25 uA, unit finger 3 um
 xmn2 n2 vbn nr vss sg13_lv_nmos w=24u l=0.5u ng=8         ; K = 4, so gm of xmn1 is about 1/R
-xr1 nr foot vss rppd w=1u l=9.7u b=0                      ; about 2.5 kOhm, trimmed for irep = 125 uA at tt
+xr1 nr foot vss rppd w=1u l=9.5u b=0                      ; about 2.5 kOhm, trimmed for irep = 125 uA at tt (126 uA)
 xmc2 vbp vcn n2 vss sg13_lv_nmos w=24u l=0.13u ng=8       ; cascode, same density as xmn2
 xmp1 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; L = 0.5 um keeps vbp light for a fast start
 xmp2 vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; matched to xmp1
@@ -14,8 +14,14 @@ xmp2 vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; matched to xmp1
 
 * CASCODE BIAS
 xmpc vcn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1        ; half the reference current
-xmnc2 vcn vcn nc vss sg13_lv_nmos w=12u l=0.13u ng=4      ; same density as the cascodes
-xmnc1 nc nc foot vss sg13_lv_nmos w=12u l=0.5u ng=4       ; quarter density of xmn1, leaves xmc2 in saturation at ss_cold
+xmnc2 vcn vcn nc vss sg13_lv_nmos w=0.56u l=0.13u ng=1    ; W sets vcn: 0.52 um left xmc2 50 mV, 0.60 um xmn2 51 mV (ss_hot)
+xmnc1 nc vcn foot vss sg13_lv_nmos w=0.56u l=0.13u ng=1   ; triode, gate on vcn, same size as xmnc2
+
+* xmnc1 and xmnc2 act as one diode of L = 0.26 um with the threshold of the L = 0.13 um
+* cascodes, so the cascode sources n2 and n3 sit a difference of overdrives above the foot.
+* The former diode stack (a long L = 0.5 um device under a short one) put them a whole long
+* threshold up and left xmpc 25 mV at ss_cold and xmn2 13 mV at ff_hot. Now every device meant
+* to saturate keeps at least 60 mV over the corners and 1.08 to 1.32 V (benches/headroom.sp).
 
 * START-UP
 xmsu_pu sense vss vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1  ; weak pull-up, about 1 uA while running
@@ -28,7 +34,7 @@ xmsu_en inj pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; opens the injection 
 
 * POWER-DOWN
 xmpd_vbp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmpd_vbn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpd_vbn vbn pdh vss vss sg13_lv_nmos w=4u l=0.13u ng=2      ; on pdh, which falls after pdb rises, so vbn is held while the foot is let go
 xmpd_vpr vpr pdb headr vdd sg13_lv_pmos w=2u l=0.13u ng=1      ; to headr, not vdd, so the open head cannot be lifted
 xmpd_rb rb pdb headr vdd sg13_lv_pmos w=4u l=0.13u ng=2        ; holds the boost drain, which vpr's rise would couple above vdd
 xmpd_foot foot pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4      ; about 7 mV at tt

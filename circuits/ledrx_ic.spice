@@ -6,7 +6,7 @@
 .subckt ledrx_ic vdd vss en rfin s d
 
 * BLOCKS
-xbias vdd vss pd pdb fast vrep ledrx_bias
+xbias vdd vss pdb fast vrep ledrx_bias
 xreplica vdd vss vrep fast fastb g vcas pd ledrx_replica
 xcore vdd vss rfin g s d vcas x pd ledrx_core
 xpd vdd vss en pd pdb fast fastb g vcas ledrx_pd

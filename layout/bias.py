@@ -11,14 +11,14 @@ ROW_GAP = 0.95               # last track of one channel to the active of the ne
 SHAPES = {  # cell: (strip pitch, gate length, finger width, poly end beyond the active)
     "nmos_w15_l05_ng5": (0.88, 0.5, 3.0, 0.18),
     "nmos_w36_l05_ng12": (0.88, 0.5, 3.0, 0.18),
-    "nmos_w12_l05_ng4": (0.88, 0.5, 3.0, 0.18),
     "nmos_w3_l05_ng1": (0.88, 0.5, 3.0, 0.18),
     "nmos_w2_l05_ng1": (0.88, 0.5, 2.0, 0.18),
     "nmos_w12_l013_ng4": (0.51, 0.13, 3.0, 0.18),
     "nmos_w60_l013_ng20": (0.51, 0.13, 3.0, 0.18),
     "nmos_w20_l013_ng4": (0.51, 0.13, 5.0, 0.18),
     "nmos_w2_l013_ng1": (0.51, 0.13, 2.0, 0.18),
-    "nmos_w1_l013_ng1": (0.51, 0.13, 1.0, 0.18),
+    "nmos_w4_l013_ng2": (0.51, 0.13, 2.0, 0.18),
+    "nmos_w0p56_l013_ng1": (0.51, 0.13, 0.56, 0.18),
     "nmos_w0p5_l013_ng1": (0.51, 0.13, 0.5, 0.18),
     "pmos_w24_l05_ng6": (0.88, 0.5, 4.0, 0.18),
     "pmos_w4_l05_ng1": (0.88, 0.5, 4.0, 0.18),
@@ -155,12 +155,12 @@ def bias(library):
     # START-UP, CASCODE BIAS AND SWITCHES
     # The row is flipped: gates on top, strips down to the channel and to the vss rail below it.
     n1 = 5.65
-    wiring.channel("n1", n1 - EDGE, ["foot pdh", "nc vbn vbp inj fastb", "vcn sense", "pd", "pdb", "fast"], -STEP)
+    wiring.channel("n1", n1 - EDGE, ["foot", "nc vbn vbp inj fastb", "vcn sense", "pdh", "pdb", "fast"], -STEP)
     row = [
-        ("nmos_w12_l05_ng4", 2.2, ["foot", "nc", "foot", "nc", "foot"], "nc"),              # xmnc1
-        ("nmos_w12_l013_ng4", 6.62, ["nc", "vcn", "nc", "vcn", "nc"], "vcn"),               # xmnc2
+        ("nmos_w0p56_l013_ng1", 2.2, ["foot", "nc"], "vcn"),                                # xmnc1
+        ("nmos_w0p56_l013_ng1", 3.47, ["nc", "vcn"], "vcn"),                                # xmnc2
+        ("nmos_w4_l013_ng2", 7.75, ["vss", "vbn", "vss"], "pdh"),                           # xmpd_vbn
         ("nmos_w3_l05_ng1", 9.56, ["foot", "sense"], "vbn"),                                # xmsu_det
-        ("nmos_w1_l013_ng1", 11.2, ["vbn", "vss"], "pd"),                                   # xmpd_vbn
         ("nmos_w2_l05_ng1", 12.5, ["vbp", "inj"], "sense"),                                 # xmsu_inj
         ("nmos_w0p5_l013_ng1", 14.28, ["inj", "vss"], "pdb"),                               # xmsu_en
         ("nmos_w20_l013_ng4", 15.69, ["vss", "foot", "vss", "foot", "vss"], "pdb"),         # xmpd_foot
@@ -168,17 +168,20 @@ def bias(library):
         ("nmos_w2_l013_ng1", 19.9, ["vss", "fastb"], "fast"),                               # xmfb_n
     ]
     for name, x, strips, gate in row:
-        mos(cell, library, wiring, name, x, n1, "n1", strips, gate, flip=True)
+        gate_y = mos(cell, library, wiring, name, x, n1, "n1", strips, gate, flip=True)
+        if name == "nmos_w0p56_l013_ng1":
+            diode_gate = gate_y
+    wiring.join_gates("vcn", 2.445, 4.21, diode_gate)   # xmnc1's gate to the diode xmnc2
 
     # SOURCE RESISTOR XR1
-    place(cell, library, "rppd_w1_l9p7", 0.5, n1)
+    place(cell, library, "rppd_w1_l9p5", 0.5, n1)
     wiring.stub("n1", "foot", 1.0, n1 - 0.28)
 
     # MIRROR XMN1, XMN2, XMN3
     # xmn2 is split in two halves around xmn3, which has xmn1 at its centre, so all three share one centroid.
     n2 = n1 + 5.0 + 2 * GATE + 0.9
     wiring.channel("n2", n2 + 3.0 + EDGE, ["foot", "n3", "n2", "nr", "vbn"])
-    wiring.stub("n2", "nr", 1.0, n1 + 9.98)
+    wiring.stub("n2", "nr", 1.0, n1 + 9.78)
     mos(cell, library, wiring, "nmos_w15_l05_ng5", 2.2, n2, "n2",
         ["nr", "nr", "n2", "nr", "n2", "nr"], ["nr"] + ["vbn"] * 4)
     mos(cell, library, wiring, "nmos_w36_l05_ng12", 7.5, n2, "n2",
@@ -273,8 +276,7 @@ def bias(library):
         ("pdh", 19.67, at("n1", "pdh"), at("p5", "pdh")),
         ("fastb", 21.6, at("n1", "fastb"), at("p5", "fastb")),
         # gate taps
-        ("nc", 2.79, at("n1", "nc"), n1_gate + 3.0),
-        ("pd", 11.605, at("n1", "pd"), n1_gate + 1.0),
+        ("pdh", 8.5, at("n1", "pdh"), n1_gate + 2.0),
         ("pdb", 14.685, at("n1", "pdb"), n1_gate + 0.5),
         ("pdb", 16.605, at("n1", "pdb"), n1_gate + 5.0),
         ("pdb", 19.035, at("n1", "pdb"), n1_gate + 2.0),
@@ -288,7 +290,7 @@ def bias(library):
         wiring.riser(*riser)
 
     # PINS
-    for channel, net in (("n1", "pd"), ("n1", "pdb"), ("n1", "fast"), ("p3", "irep")):
+    for channel, net in (("n1", "pdb"), ("n1", "fast"), ("p3", "irep")):
         wiring.tracks[(channel, net)][1].append(WIDTH - 0.15)
         label(cell, "Metal2", net, WIDTH - 0.3, wiring.y(channel, net))
     wiring.finish()

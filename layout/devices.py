@@ -39,7 +39,7 @@ DEVICES = [
     # ledrx_bias
     ("nmos_w15_l05_ng5", "nmos", {"w": "15u", "l": "0.5u", "ng": "5"}),
     ("nmos_w36_l05_ng12", "nmos", {"w": "36u", "l": "0.5u", "ng": "12"}),
-    ("nmos_w12_l05_ng4", "nmos", {"w": "12u", "l": "0.5u", "ng": "4"}),
+    ("nmos_w0p56_l013_ng1", "nmos", {"w": "0.56u", "l": "0.13u", "ng": "1"}),
     ("nmos_w3_l05_ng1", "nmos", {"w": "3u", "l": "0.5u", "ng": "1"}),
     ("nmos_w2_l05_ng1", "nmos", {"w": "2u", "l": "0.5u", "ng": "1"}),
     ("nmos_w12_l013_ng4", "nmos", {"w": "12u", "l": "0.13u", "ng": "4"}),
@@ -54,7 +54,7 @@ DEVICES = [
     ("pmos_w200_l02_ng20", "pmos", {"w": "200u", "l": "0.2u", "ng": "20"}),
     ("pmos_w6_l013_ng2", "pmos", {"w": "6u", "l": "0.13u", "ng": "2"}),
     ("pmos_w4_l013_ng1", "pmos", {"w": "4u", "l": "0.13u", "ng": "1"}),
-    ("rppd_w1_l9p7", "rppd", {"w": "1u", "l": "9.7u", "b": "0"}),
+    ("rppd_w1_l9p5", "rppd", {"w": "1u", "l": "9.5u", "b": "0"}),
     ("ptap_23x1", "ptap1", {"w": "23.6u", "l": "1u"}),
     ("ntap_23x1", "ntap1", {"w": "23.6u", "l": "1u"}),
 ]

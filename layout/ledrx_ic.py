@@ -85,7 +85,7 @@ def ledrx_ic(library):
     (_, _), (width, height) = bias_cell.bounding_box()
     cell.add(gdstk.Reference(bias_cell, (BIAS + width, -8.55), rotation=math.pi, x_reflection=True))
     pins = {text.text: text.origin[1] - 8.55 for text in bias_cell.labels}
-    for net, x in (("pd", 269.4), ("pdb", 270.2), ("fast", 271.0)):
+    for net, x in (("pdb", 270.2), ("fast", 271.0)):
         rect(cell, "Metal2", x - 0.15, pins[net] - 0.15, BIAS + 0.3, pins[net] + 0.15)
         via2(cell, x, pins[net])
         entry(cell, row, net, x, pins[net], "Metal3")

@@ -36,3 +36,7 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **The operating point failed at ss_cold.** Newton, gmin stepping, source stepping and the transient operating point all ended in non-finite node voltages in the ac and bias decks. Options that helped (pivrel, nodesets, other rshunt values) stopped helping after any small change to the circuit, and `optran` settled the reference copy in a wrong state (ratio 22 to 65). The decks now set rshunt=1e10, and the ac deck no longer carries a second bias, replica and pd for the current ratio, which the headroom bench now measures. The root cause was not found.
 - **Nodes left the rails at power-down.** The stress bench found the boost drain rb 0.16 V above vdd with xsw_r over 1.35 V for 594 ns (ff_cold), the start-up node inj 0.13 V below vss, and the replica nodes xb and xr up to 0.14 V below vss while vrep decayed. rb is held to the head in power-down, xmsu_en is smaller, xb is held on fastb and xr on pd, as x is in the core.
 - **headroom_min_mv hid negative margins.** ngspice's compose read a negative value as a subtraction from the one before. The vector is now built element by element.
+- **The extracted cell found no operating point at ss_cold in the transient benches.** The clean-clone sign-off run of 721ca6e gave no value for wake, stress and startup at ss_cold. Gmin stepping, source stepping and the transient operating point failed in wake and stress, and startup stopped on a time step too small at the enable buffer when macro b woke. The schematic had converged there, and a search of the extracted netlist found no net without a DC path. As in the ac deck, rshunt made it converge (1e10 and 1e12 both, run by hand in a copy of the wake folder), so the transient decks now set rshunt=1e12, which adds 1 pA/V at a node. The root cause is still not known.
+- **The extracted sign-off run took 34 minutes.** The same run took 2061 s for the spec check of ledrx alone, and compression, the longest run, started only after 58 shorter ones. The transient decks now use the KLU solver (a 30 ns wake run by hand gave the same waveforms to eight digits in 32 s against 53 s), the long transients are listed first in signoff/ledrx.toml, and the startup ramp is 4 us, still two hundred times the bias start-up.
+- **vbn went 0.108 V below vss for 1 ns at the second wake-up (extracted, ss_cold).** In power-down the foot of the bias mirror floats up to 0.32 V. When pdb turned the foot switch on, the foot's fall coupled vbn down through the mirror's gate capacitance, while xmpd_vbn, on pd, let go of vbn on the same edge. xmpd_vbn now takes pdh, which falls one inverter later, and is 4 um wide. On the schematic at ss_cold vbn's least value went from -0.137 V to -0.039 V. Taking xmpd_vbn's source to the foot instead was tried and dropped: it left vcn 0.17 V above vdd in power-down.
+- **The bias devices had less than 50 mV of saturation margin.** The cascode bias stacked a long diode (L = 0.5 um) under a short one, so the cascode sources sat a whole long-channel threshold above the foot: xmpc kept 25 mV at ss_cold, xmn2 13 mV and xmn3 30 mV at ff_hot. Doubling the reference PMOS (to lift vbp) with a small diode gave 75 mV but did not fit the drawn row. The diode is now a short L = 0.13 um device over a triode twin with its gate on vcn; its width trades xmn2 against xmc2 at ss_hot, 1.08 V (0.52 um: 69 and 50 mV, 0.60 um: 51 and 72 mV), and 0.56 um leaves at least 60 mV over the five corners and 1.08 to 1.32 V. irep then fell to 122 uA at tt, and xr1 was shortened from 9.7 to 9.5 um for 126 uA.
