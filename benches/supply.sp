@@ -25,8 +25,13 @@ xmixer rfout mg vmix 0 ledrx_mixer
 * included (see doc/failures.md). It adds 1 pA/V at each node.
 * KLU gives the same waveforms as the default solver in about 60% of the time.
 .options method=gear reltol=1e-4 rshunt=1e12 klu
+* When Newton, gmin stepping and source stepping all fail, ngspice's last resort is a transient
+* from 0 V. Its default (100 ns steps, the supplies switched on at once) stopped on a time step
+* too small at ss_cold on the extracted cell, so here it ramps the supplies over 1 us and runs
+* to 3 us in 1 ns steps, long after the bias has started (see doc/failures.md).
 .control
 set num_threads=1
+optran 1 1 1 1n 3u 1u
 save i(vdd) v(vdd)
 tran 1n 1.5u 0 2n
 meas tran isupply avg i(vdd) from=200n to=300n

@@ -29,8 +29,13 @@ xmixer rfout mg vmix 0 ledrx_mixer
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 * 10 ps step: at 20 ps the tt tone gain came out 0.2 dB low (signoff sim, schematic).
 * 300 ns holds the wake-up and the 100 ns final window, so the extracted run stays short.
+* When Newton, gmin stepping and source stepping all fail, ngspice's last resort is a transient
+* from 0 V. Its default (100 ns steps, the supplies switched on at once) stopped on a time step
+* too small at ss_cold on the extracted cell, so here it ramps the supplies over 1 us and runs
+* to 3 us in 1 ns steps, long after the bias has started (see doc/failures.md).
 .control
 set num_threads=1
+optran 1 1 1 1n 3u 1u
 save v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast) v(xdut.xic.vcas)
 tran 10p 300n 0 10p
 wrdata wake.txt v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast) v(xdut.xic.vcas)

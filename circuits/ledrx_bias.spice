@@ -3,25 +3,25 @@
 * BETA MULTIPLIER
 xmn1 vbn vbn foot vss sg13_lv_nmos w=6u l=0.5u ng=2       ; moderate inversion at 25 uA, unit finger 3 um
 xmn2 n2 vbn nr vss sg13_lv_nmos w=24u l=0.5u ng=8         ; K = 4, so gm of xmn1 is about 1/R
-xr1 nr foot vss rppd w=1u l=9.5u b=0                      ; about 2.5 kOhm, trimmed for irep = 125 uA at tt (126 uA)
+xr1 nr foot vss rppd w=1u l=9.7u b=0                      ; about 2.5 kOhm, trimmed for irep = 125 uA at tt
 xmc2 vbp vcn n2 vss sg13_lv_nmos w=24u l=0.13u ng=8       ; cascode, same density as xmn2
-xmp1 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; L = 0.5 um keeps vbp light for a fast start
-xmp2 vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; matched to xmp1
+xmp1 vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4       ; wide so vbp leaves xmc2 room at ss_hot with bcs passives
+xmp2 vbn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4       ; matched to xmp1
 
 * The NMOS output conductance here is high even at long L (about 6% per 0.1 V at
 * L = 0.5 um), so xmn2 and the copies are cascoded to hold their drains near vbn
 * as vdd moves. Without it irep went from 111 to 148 uA over 1.08 to 1.32 V at tt.
 
 * CASCODE BIAS
-xmpc vcn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1        ; half the reference current
-xmnc2 vcn vcn nc vss sg13_lv_nmos w=0.56u l=0.13u ng=1    ; W sets vcn: 0.52 um left xmc2 50 mV, 0.60 um xmn2 51 mV (ss_hot)
-xmnc1 nc vcn foot vss sg13_lv_nmos w=0.56u l=0.13u ng=1   ; triode, gate on vcn, same size as xmnc2
+xmpc vcn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; half the reference current
+xmnc2 vcn vcn nc vss sg13_lv_nmos w=0.58u l=0.13u ng=1    ; W sets vcn, which trades xmn2 against xmpc and xmc2
+xmnc1 nc vcn foot vss sg13_lv_nmos w=0.58u l=0.13u ng=1   ; triode, gate on vcn, same size as xmnc2
 
 * xmnc1 and xmnc2 act as one diode of L = 0.26 um with the threshold of the L = 0.13 um
 * cascodes, so the cascode sources n2 and n3 sit a difference of overdrives above the foot.
 * The former diode stack (a long L = 0.5 um device under a short one) put them a whole long
-* threshold up and left xmpc 25 mV at ss_cold and xmn2 13 mV at ff_hot. Now every device meant
-* to saturate keeps at least 60 mV over the corners and 1.08 to 1.32 V (benches/headroom.sp).
+* threshold up and left xmpc 25 mV at ss_cold and xmn2 13 mV at ff_hot. The tightest case is
+* ss at 85 C and 1.08 V, where xmn2 keeps 64 mV (wcs passives) and xmpc 60 mV (bcs passives).
 
 * START-UP
 xmsu_pu sense vss vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1  ; weak pull-up, about 1 uA while running

@@ -2,7 +2,7 @@
 
 * DC BLOCK AND GATE NETWORK
 xcb rfin g cap_cmim w=44.7u l=44.7u                     ; 3 pF, 22 ohm at f0, absorbed into Lg
-xcex g s cap_cmim w=7.8u l=7.8u                         ; 92 fF, tops Cgs1 up to Ct = 261 fF for Q_in 2.5
+xcex g s cap_cmim w=7.2u l=7.2u                         ; 78 fF, with the 42 fF of drawn g-s wiring it centres the extracted match at 2.44 GHz
 
 * INPUT DEVICE M1
 * 32 units of 2 x 2 um fingers at about 31 uA/um (VGS near 0.66 V, gm 35 mS at 4 mA).

@@ -18,10 +18,9 @@ SHAPES = {  # cell: (strip pitch, gate length, finger width, poly end beyond the
     "nmos_w20_l013_ng4": (0.51, 0.13, 5.0, 0.18),
     "nmos_w2_l013_ng1": (0.51, 0.13, 2.0, 0.18),
     "nmos_w4_l013_ng2": (0.51, 0.13, 2.0, 0.18),
-    "nmos_w0p56_l013_ng1": (0.51, 0.13, 0.56, 0.18),
+    "nmos_w0p58_l013_ng1": (0.51, 0.13, 0.58, 0.18),
     "nmos_w0p5_l013_ng1": (0.51, 0.13, 0.5, 0.18),
-    "pmos_w24_l05_ng6": (0.88, 0.5, 4.0, 0.18),
-    "pmos_w4_l05_ng1": (0.88, 0.5, 4.0, 0.18),
+    "pmos_w48_l05_ng12": (0.88, 0.5, 4.0, 0.18),
     "pmos_w0p15_l8_ng1": (8.44, 8.0, 0.3, 0.105),  # dog-bone active, 0.3 um tall
     "pmos_w120_l03_ng24": (0.68, 0.3, 5.0, 0.18),
     "pmos_w30_l02_ng6": (0.58, 0.2, 5.0, 0.18),
@@ -157,8 +156,8 @@ def bias(library):
     n1 = 5.65
     wiring.channel("n1", n1 - EDGE, ["foot", "nc vbn vbp inj fastb", "vcn sense", "pdh", "pdb", "fast"], -STEP)
     row = [
-        ("nmos_w0p56_l013_ng1", 2.2, ["foot", "nc"], "vcn"),                                # xmnc1
-        ("nmos_w0p56_l013_ng1", 3.47, ["nc", "vcn"], "vcn"),                                # xmnc2
+        ("nmos_w0p58_l013_ng1", 2.2, ["foot", "nc"], "vcn"),                                # xmnc1
+        ("nmos_w0p58_l013_ng1", 3.47, ["nc", "vcn"], "vcn"),                                # xmnc2
         ("nmos_w4_l013_ng2", 7.75, ["vss", "vbn", "vss"], "pdh"),                           # xmpd_vbn
         ("nmos_w3_l05_ng1", 9.56, ["foot", "sense"], "vbn"),                                # xmsu_det
         ("nmos_w2_l05_ng1", 12.5, ["vbp", "inj"], "sense"),                                 # xmsu_inj
@@ -169,19 +168,19 @@ def bias(library):
     ]
     for name, x, strips, gate in row:
         gate_y = mos(cell, library, wiring, name, x, n1, "n1", strips, gate, flip=True)
-        if name == "nmos_w0p56_l013_ng1":
+        if name == "nmos_w0p58_l013_ng1":
             diode_gate = gate_y
     wiring.join_gates("vcn", 2.445, 4.21, diode_gate)   # xmnc1's gate to the diode xmnc2
 
     # SOURCE RESISTOR XR1
-    place(cell, library, "rppd_w1_l9p5", 0.5, n1)
+    place(cell, library, "rppd_w1_l9p7", 0.5, n1)
     wiring.stub("n1", "foot", 1.0, n1 - 0.28)
 
     # MIRROR XMN1, XMN2, XMN3
     # xmn2 is split in two halves around xmn3, which has xmn1 at its centre, so all three share one centroid.
     n2 = n1 + 5.0 + 2 * GATE + 0.9
     wiring.channel("n2", n2 + 3.0 + EDGE, ["foot", "n3", "n2", "nr", "vbn"])
-    wiring.stub("n2", "nr", 1.0, n1 + 9.78)
+    wiring.stub("n2", "nr", 1.0, n1 + 9.98)
     mos(cell, library, wiring, "nmos_w15_l05_ng5", 2.2, n2, "n2",
         ["nr", "nr", "n2", "nr", "n2", "nr"], ["nr"] + ["vbn"] * 4)
     mos(cell, library, wiring, "nmos_w36_l05_ng12", 7.5, n2, "n2",
@@ -205,16 +204,16 @@ def bias(library):
     tap(cell, library, wiring, "ntap_23x1", "vdd", "t1", tie + 1.55)
 
     # REFERENCE MIRROR XMP1, XMP2, XMPC AND START-UP PULL-UP
-    # xmp1 (A) and xmp2 (B) share one diffusion as dummy A B B A dummy. The dummies are vbp on every side.
+    # xmp1 (A), xmp2 (B) and xmpc (C) share one diffusion as dummy A B B A A C C B B A dummy, with
+    # xmp2 on the array's centre. The dummies are vbp on every side.
     p1 = tie + 1.55 + 1.0 + 0.8
     wiring.channel("p1", p1 + 4.0 + EDGE, ["vbn", "sense", "vbp", "vcn", "vdd", "pdb"])
     gate_y = mos(cell, library, wiring, "pmos_w0p15_l8_ng1", 2.2, p1, "p1", ["vdd", "sense"], "vss")       # xmsu_pu
-    mos(cell, library, wiring, "pmos_w24_l05_ng6", 11.61, p1, "p1",
-        ["vbp", "vbp", "vdd", "vbn", "vdd", "vbp", "vbp"], "vbp")                                        # xmp1, xmp2
-    mos(cell, library, wiring, "pmos_w4_l05_ng1", 17.79, p1, "p1", ["vdd", "vcn"], "vbp")                # xmpc
-    mos(cell, library, wiring, "pmos_w1_l013_ng1", 20.2, p1, "p1", ["vbp", "vdd"], "pdb")                # xmpd_vbp
-    wiring.join_gates("vbp", 12.04, 18.54, gate_y)
-    rect(cell, "pSD", 2.02, p1 - 0.3, 21.19, p1 + 4.3)
+    mos(cell, library, wiring, "pmos_w48_l05_ng12", 11.4, p1, "p1",
+        ["vbp", "vbp", "vdd", "vbn", "vdd", "vbp", "vdd", "vcn", "vdd", "vbn", "vdd", "vbp", "vbp"],
+        "vbp")                                                                                          # xmp1, xmp2, xmpc
+    mos(cell, library, wiring, "pmos_w1_l013_ng1", 22.72, p1, "p1", ["vbp", "vdd"], "pdb")               # xmpd_vbp
+    rect(cell, "pSD", 2.02, p1 - 0.3, 23.72, p1 + 4.3)
     p1_gate = gate_y
 
     # IREP MIRROR XMP3, XMP4, XMP5 AND SWITCH XSW_R
@@ -281,7 +280,7 @@ def bias(library):
         ("pdb", 16.605, at("n1", "pdb"), n1_gate + 5.0),
         ("pdb", 19.035, at("n1", "pdb"), n1_gate + 2.0),
         ("fast", 20.305, at("n1", "fast"), n1_gate + 2.0),
-        ("pdb", 20.605, p1_gate, at("p1", "pdb")),
+        ("pdb", 23.125, p1_gate, at("p1", "pdb")),
         ("pdh", 9.6, p5_gate, at("p5", "pdh")),
         ("pdb", 15.615, p5_gate, at("p5", "pdb")),
         ("fast", 20.405, p5_gate, at("p5", "fast")),

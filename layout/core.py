@@ -160,7 +160,7 @@ def core(library):
     wire(cell, "Metal5", (46.0, -1.25), (49.6, -1.25), 1.3)
 
     # GATE-SOURCE CAPACITOR CEX
-    place(cell, library, "cmim_7p8", 52.8, -5.0)
+    place(cell, library, "cmim_7p2", 52.8, -5.0)
     wire(cell, "TopMetal1", (49.6, -1.25), (53.5, -1.25), 1.64)
     wire(cell, "Metal5", (60.0, -4.1), (66.0, -4.1), 1.6)
 

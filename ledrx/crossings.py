@@ -151,7 +151,7 @@ def circuits_state():
     return commit or "unknown", changed
 
 
-def record(results, benches, command, started, state):
+def record(results, benches, command, started, state, extracted):
     commit, changed = state
     names = [crossing.name for crossing in CROSSINGS]
     failures = [f"- {bench} at {crossing}: {result}" for (crossing, bench), result in results.items()
@@ -160,7 +160,13 @@ def record(results, benches, command, started, state):
              "The corners of the limits pair slow MOS with a low supply and wcs passives, and fast MOS "
              "with a high supply and bcs passives. The crossings below are the other ends of the "
              "specification's ranges. We run each block's shortest bench (bias, replica, pd), the macro's "
-             "ac and wake benches and the headroom bench there once, outside CI, on the schematic.", "",
+             "ac and wake benches and the headroom bench there once, outside CI. The block benches and "
+             "the headroom bench instantiate the leaves' schematics. The ac and wake benches use "
+             "ledrx_ic's schematic at the crossings run in their own folders, and at the two run by "
+             "signoff sim they use "
+             + ("its extracted netlist, build/extracted/ledrx_ic.spice, which existed for this run."
+                if extracted else "its schematic too, because build/extracted/ledrx_ic.spice did not "
+                "exist for this run."), "",
              "| Crossing | MOS | Temperature | vdd | vdig | res, cap, hbt | Run by |",
              "|---|---|---|---|---|---|---|"]
     for crossing in CROSSINGS:
@@ -208,6 +214,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = datetime.now(timezone.utc)
     state = circuits_state()
+    extracted = (ROOT / "build/extracted/ledrx_ic.spice").is_file()
     out = (ROOT / args.out).resolve()
     try:
         post = posts(ROOT / args.config)
@@ -231,7 +238,7 @@ def main(argv=None):
                       flush=True)
 
     command = "make crossings"
-    text = record(results, BENCHES, command, started, state)
+    text = record(results, BENCHES, command, started, state, extracted)
     (ROOT / args.doc).write_text(text)
     print(text)
     return 1 if any(isinstance(result, str) for result in results.values()) else 0

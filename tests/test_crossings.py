@@ -102,7 +102,7 @@ def test_record_puts_failures_first_and_marks_them():
     results[("ss_cold_bcs", "ac")] = "no operating point"
     results[("ff_hot_wcs", "wake")] = {"wake_ns": [55.0]}
     text = crossings.record(results, ("ac", "wake"), "make crossings",
-                            datetime(2026, 1, 2, tzinfo=timezone.utc), ("abc1234", ""))
+                            datetime(2026, 1, 2, tzinfo=timezone.utc), ("abc1234", ""), False)
     assert text.index("## Failures") < text.index("## Figures")
     assert "- ac at ss_cold_bcs: no operating point" in text
     row = next(line for line in text.splitlines() if line.startswith("| ac | av_db |"))
@@ -140,6 +140,15 @@ def test_own_run_takes_the_post_step(tmp_path, monkeypatch):
 def test_record_names_the_changed_circuits():
     results = {(crossing.name, "ac"): {"av_db": [15.0]} for crossing in crossings.CROSSINGS}
     state = ("04d6b28", " M circuits/ledrx_core.spice\n M circuits/ledrx_ic.spice")
-    text = crossings.record(results, ("ac",), "make crossings", datetime(2026, 1, 2, tzinfo=timezone.utc), state)
+    text = crossings.record(results, ("ac",), "make crossings", datetime(2026, 1, 2, tzinfo=timezone.utc), state, True)
     assert ("commit 04d6b28, with uncommitted changes in circuits/ledrx_core.spice, "
             "circuits/ledrx_ic.spice.") in text
+
+
+def test_record_says_which_netlist_signoff_gave():
+    results = {(crossing.name, "ac"): {"av_db": [15.0]} for crossing in crossings.CROSSINGS}
+    when = datetime(2026, 1, 2, tzinfo=timezone.utc)
+    drawn = crossings.record(results, ("ac",), "make crossings", when, ("abc1234", ""), True)
+    plain = crossings.record(results, ("ac",), "make crossings", when, ("abc1234", ""), False)
+    assert "its extracted netlist, build/extracted/ledrx_ic.spice, which existed" in drawn
+    assert "extracted netlist" not in plain and "did not exist for this run" in plain
