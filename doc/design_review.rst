@@ -82,17 +82,22 @@ is the whole run that ``.ci/run`` made on a clean clone of commit 30a7675.
    * - R10
      - Extraction adds up to 20% gate capacitance to M1, moving S11 from -16 dB to -11 dB.
      - Risks s11 after layout
-     - Re-centre Cex on the extracted gate capacitance.
+     - Re-centre Cex on the extracted gate capacitance. The drawn wiring adds 42 fF from g to s
+       and 52 fF from g to vss; Cex went from a 7.8 um to a 7.2 um square (92 to 78 fF), chosen
+       by sweeping it in copies of the extracted sparams runs (doc/failures.md).
      - Row s11 on the extracted netlist at every corner.
-     - Not run. ledrx_ic is not drawn yet, so the row is judged on the schematic.
+     - Extracted, ``make corners`` on 4982e10: S11 -25.5 dB at tt (minimum at 2.44 GHz) and
+       -13.8 dB at worst (ss_cold); it was -22.6 and -12.4 dB with the 7.8 um square.
 
 Review of the first cut and of the revised circuit
 --------------------------------------------------
 
 The first cut was reviewed on the schematic (R11 to R17), its netlists were read (R23 to R27), and
 the plan for the drawn cell and the model was read (R18 to R22). The revised circuit, with vcas
-driven to vdd, was then reviewed by runs (V1 to V3). Figures come from ``signoff sim`` at one
-corner at a time unless the row says otherwise.
+driven to vdd, was then reviewed by runs (V1 to V3). ``make corners`` is the run of every bench at the
+five corners made on commit 4982e10 with ledrx_ic extracted (build/corners); its block benches and
+the headroom bench use the leaves' schematics (R21). ``make crossings`` is the run recorded in
+doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -107,30 +112,39 @@ corner at a time unless the row says otherwise.
    * - R11
      - M1 and M1r in triode at ss_cold (-38 and -52 mV), and at tt (-9 mV) as the headroom bench showed.
      - Risks av, nf
-     - vcas is driven to vdd, so x sits at vdd less VGS2. The generator could not reach 50 mV at
-       ss_cold without leaving the icas mirror's compliance at ss_hot.
-     - Rows m1_vds (ac, at least 0.30 V), m1_margin and m1r_margin (headroom, schematic).
-     - Schematic: M1 160 to 440 mV, M1r 133 to 343 mV. Open for the bias devices: xmpc 25 mV at
-       ss_cold, xmn2 13 mV and xmn3 30 mV at ff_hot.
+     - vcas is driven to vdd, so x sits at vdd less VGS2. The bias cascodes take a short diode over
+       a triode twin, and the reference PMOS is 16 um (doc/failures.md).
+     - Rows m1_vds (ac, extracted, at least 0.30 V), m1_margin, m1r_margin and bias_margin
+       (headroom, at least 50 mV, leaves' schematics).
+     - ``make corners``: m1_vds 0.373 V at worst (ss_hot, extracted); bias_margin 62.9 mV at worst
+       (ss_hot). ``make crossings``: M1 at least 107 mV, M1r 83 mV, xmpc 66 mV and xmc2 79 mV. Open:
+       the replica's cascode xmc3 keeps 35 mV at ss_hot with bcs passives (crossing only), and 2 of
+       30 mismatch samples of the headroom bench at ss_hot fall below 50 mV (49.2 mV worst, mean
+       62.2 mV, sigma 7.8 mV; ``signoff sim ... headroom --corner ss_hot --samples 30``). No row
+       holds the bias margin over mismatch.
    * - R12
      - No operating point at ss, -40 C, 1.32 V.
      - Breaks every small-signal row there
-     - rshunt=1e10 in the small-signal and bias decks, and no second bias copy in the ac deck.
-       The root cause was not found (doc/failures.md).
-     - Row av_ss_cold_1v32.
-     - Schematic: 16.6 dB. Extracted: 17.1 dB.
+     - rshunt in every macro deck, and ngspice's last resort made a 1 us supply ramp in 1 ns steps
+       (``optran 1 1 1 1n 3u 1u``), with Gear integration for that transient. Replacing xr1 by an ideal resistor let plain Newton converge, and
+       a ramped transient reached the same point, so the circuit has one operating point there and
+       the failure lies in ngspice's path from an all-off start (doc/failures.md).
+     - Row av_ss_cold_1v32; row av_mismatch at every corner.
+     - ``make corners``, extracted: 16.6 dB. ``make corners`` found the noise bench at ss_cold
+       without an operating point before Gear was set; ``signoff sim ... noise --corner ss_cold``
+       then gave 1.53 dB. Every ac sample at every corner: see the README's clean-clone run.
    * - R13
      - vcas was the slow node of the wake-up.
      - Margin on wake
      - vcas charges to vdd through the pd block's PMOS in 2 to 6 ns.
      - Row wake; the wake bench prints vcas_error_mv; the pd bench prints vcas_settle_ns.
-     - Schematic: wake 35 to 55 ns, vcas error under 1 mV. Extracted at tt: 48.6 ns.
+     - ``make corners``, extracted: wake 38.5 to 61.0 ns, vcas error at most 3.7 mV.
    * - R14, R15
      - Compression and gate error tests could not catch a factor of 2 or a sign.
      - Test gap
      - Typed amplitudes, a lagging test amplifier, signed gate and vcas errors.
      - pytest.
-     - 96 passed.
+     - 97 passed.
    * - R16
      - Decks named the kit's folder.
      - Portability
@@ -142,58 +156,120 @@ corner at a time unless the row says otherwise.
      - No fault
      - The sparams post step prints mu1_min.
      - Rows k and delta.
-     - Schematic: mu1_min 1.005 at tt.
+     - ``make corners``, extracted: mu1_min 1.0045 at worst, K 19.5 at worst, abs(delta) 0.9938.
    * - R18
      - Inner probes are lost after extraction.
      - Breaks ac rows once drawn
      - x is a port of ledrx_core; the stress bench places ledrx_ic at its own top level.
      - The ac and stress benches on the extracted netlist.
-     - Extracted at tt: m1_vds 0.505 V, stress 0.04 V.
+     - ``make corners``, extracted: m1_vds 0.373 to 0.636 V, stress 0.027 to 0.037 V.
    * - R19
      - CI time of the extracted cell.
      - Risks every landing
-     - Wake cut to 300 ns; .ci/run prints its CPU time.
+     - Wake cut to 300 ns, KLU in the transient decks, long transients listed first; .ci/run prints
+       its CPU time.
      - .ci/run.
-     - Not yet read from a whole run.
+     - See the README for the clean-clone run's times.
    * - R20, R22
      - Model input shunt; model fault inside the model's structure.
      - Model
      - Left for the model.
      - The model row and its fault.
-     - Not built.
+     - Not built; both stand in signoff/pending.
    * - R21
      - Block benches stay schematic after the switch.
      - Labelling
-     - The headroom and block benches instantiate the leaves and say so.
+     - The headroom and block benches instantiate the leaves and say so in their decks, and the
+       README's results name the netlist of each figure.
      - Labels.
-     - Done in the decks.
+     - Done in the decks and the README.
    * - R23 to R26
      - Mirror sources above vdd, x below vss, slow pd edge, dgb below vss.
      - Reliability
-     - Mirror gates pulled to the head, own head driver, rb, x, xr and xb held, twin leg removed.
+     - Mirror gates pulled to the head, own head driver, rb, x, xr and xb held, twin leg removed,
+       xmpd_vbn on pdh.
      - Rows stress_excursion and stress_overvoltage; the pd bench with its real gate loads.
-     - Schematic: at most 0.076 V and 0.55 ns at the five corners.
+     - ``make corners``, extracted: at most 0.037 V and 0.48 ns (ff_hot).
    * - R27
      - The irep copy's drain sat 0.14 V below the diode's.
      - Minor
-     - The copy's cascode is twice as wide. vcn was not raised, because xmpc has only 25 mV at ss_cold.
-     - Headroom bench.
-     - Open: xmn3 30 mV at ff_hot.
+     - The cascode bias now sets the copies' sources a difference of overdrives above the foot, and
+       the copy's cascode is twice as wide.
+     - Headroom bench: n2_below_vbn_mv and n3_below_vbn_mv, with no row.
+     - Open. ``make crossings``: xmn3's drain sits 43 to 233 mV below vbn, and xmn2's 6 to 214 mV;
+       raising vcn further takes margin from xmpc and xmc2 at ss_hot.
    * - V1
      - The ac deck found no operating point at ss_cold after the revision.
      - Breaks av at a corner
      - As R12.
      - Rows av and m1_vds at ss_cold.
-     - Schematic: 16.07 dB.
+     - ``make corners``, extracted: 15.89 dB and 0.386 V.
    * - V2
      - headroom_min_mv hid negative margins (compose).
      - Medium
      - Vector built element by element.
      - Headroom bench at ff_hot.
-     - Prints 13.2 mV, xmn2's margin.
+     - Prints the least margin of the listed devices.
    * - V3
      - Bias devices under 50 mV (xmn2, xmn3, xmpc).
      - Medium
-     - Not fixed yet.
-     - Headroom bench.
-     - Open.
+     - Short diode over a triode twin for the cascode bias, 16 um reference PMOS.
+     - Row bias_margin.
+     - ``make corners``: 62.9 mV at worst (ss_hot). See R11 for the crossing and mismatch cases.
+
+Review of the drawn cell
+------------------------
+
+A helper that had no part in the layout tried to break the drawn, checked and extracted ledrx_ic
+with runs of its own (D1 to D5). It found these faults; each fix was then run as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The headroom bench found no operating point at ss_cold with KLU, and the ac bench none in
+       mismatch samples 23 and 25 at ss_cold (extracted).
+     - Breaks rows at ss_cold
+     - As R12: a ramped transient as ngspice's last resort.
+     - Rows bias_margin and av_mismatch at ss_cold.
+     - ``make corners``: headroom ran at all five corners. With Cex at 7.8 um and the ramped last
+       resort, all 30 ac samples at ss_cold converged (14.54 dB at worst).
+   * - D2
+     - With the 8 um reference PMOS, the headroom bench gave 56 mV at ss_hot, and 10 of 30
+       mismatch samples fell below 50 mV (38.8 mV worst).
+     - Margin
+     - Reference PMOS 16 um, xmpc 8 um, diode pair 0.58 um, xr1 9.7 um.
+     - Row bias_margin; 30 samples at ss_hot by hand.
+     - 62.9 mV nominal; 2 of 30 samples below 50 mV (49.2 mV worst). Open, see R11.
+   * - D3
+     - xmc2 at -3 mV at ss_hot with bcs passives.
+     - Margin
+     - As D2.
+     - ``make crossings``.
+     - xmc2 79 mV, xmpc 66 mV there; xmc3 35 mV stays open.
+   * - D4
+     - Extracted S11 -12.5 dB at ss_cold against -17.8 dB on the schematic; the match moved down
+       by about 80 MHz.
+     - Margin on s11
+     - As R10: Cex a 7.2 um square.
+     - Row s11 on the extracted netlist.
+     - ``make corners``: -13.8 dB at worst (ss_cold), -25.5 dB at tt.
+   * - D5
+     - M1r sits at the row's end slot 33, 26.4 um from the centroid of M1; the M2 row has no end
+       dummies; xmp4's columns sit about 0.45 um off xmp3's centroid; the extraction holds
+       capacitance only, no wire resistance; the 0.3 um Metal2 lines of irep and headr carry about
+       2.1 mA of boost current at ff_hot.
+     - Matching, accuracy
+     - Not changed. The core-to-replica ratio over mismatch is measured by ``make mc`` (doc/mismatch.md)
+       and av_mismatch holds the gain; the boost current flows only while fast is high, 35 to 61 ns
+       a wake-up.
+     - ``make mc``; row av_mismatch.
+     - Open. No run was made with wire resistance (the configuration extracts ``parasitics = "c"``),
+       and no electromigration check was run on the boost lines.

@@ -4,61 +4,93 @@ ledrx is a 2.44 GHz low-noise amplifier hard macro for a duty-cycled Bluetooth L
 
 ```
  50 ohm -- Lg --|rfin|-- Cb --+-- g -- M1 -- s --| Ls |-- vss
- source (off-chip)            |        |
-                     Rb || TG (fast)   M2 -- vcas -- Ccas
+ source (off-chip)            |        | x
+                     Rb || TG (fast)   M2 -- vcas -- Ccas      vcas held at vdd by ledrx_pd
                               |        |
                  vrep -- Cdec          d --| Ld || Cd || Rdq |-- vdd
                               |        +------------------------- rfout -> mixer gate
-           replica stack M1r under M2r on vcas, vcas generator
-                              |  irep, icas (ten times while fast)
+           replica stack M1r under M2r, M2r's gate on vcas
+                              |  irep (ten times while fast)
                        constant-gm bias with start-up
- en -- ledrx_pd: enable buffer, one-shot fast, clamps of g and vcas, pd/pdb
+ en -- ledrx_pd: enable buffer, one-shot fast, clamp of g, vcas switch, pd/pdb
 ```
 
-The input device M1 is 32 units of 2 x 2 um fingers at 0.13 um, about 3.7 mA at tt. gm1 Ls / Ct sets the real part of the input, where Ct is Cgs1 plus Cex, so no resistor adds noise. Ls and Ld are lumped coils with Q = 10 at 2.44 GHz, and Lg is off-chip at Q = 30. While fast is high after en rises, the bias, replica and vcas generator run ten times faster at the same current density and a transmission gate shorts Rb, so the gate reaches its bias before fast falls.
+The input device M1 is 32 units of 2 x 2 um fingers at 0.13 um, about 3.7 mA at tt. gm1 Ls / Ct sets the real part of the input, where Ct is Cgs1 plus Cex, so no resistor adds noise. Ls and Ld are lumped coils with Q = 10 at 2.44 GHz, and Lg is off-chip at Q = 30. While fast is high after en rises, the bias and replica run ten times faster at the same current density and a transmission gate shorts Rb, so the gate reaches its bias before fast falls.
+
+The on-chip cell ledrx_ic (circuits/ledrx_ic.spice) holds the four blocks; the macro ledrx adds the lumped coils. ledrx_ic is drawn by layout/ledrx_ic.py and its leaves' scripts, checked by the kit's DRC and LVS, and extracted with capacitance by `signoff`:
+
+![ledrx_ic, 296 x 81 um](doc/ledrx_ic.png)
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from the `signoff run signoff/ledrx.toml` that `.ci/run` made on a clean clone of commit 30a7675, at the five corners of signoff/ledrx.limits.toml, with 30 fixed-seed mismatch samples for av_mismatch. It ended SIGNOFF OPEN, with only the model row failing.
+Every figure below comes from `make corners` on commit 4982e10 (build/corners), which ran each bench at the five corners of signoff/ledrx.limits.toml. The macro benches simulate ledrx_ic from its extracted netlist (build/extracted/ledrx_ic.spice, capacitance only), with the lumped coils and the enable buffer around it. The headroom bench and the block benches (bias, replica, pd, rppd_noise) instantiate the leaves' schematics and say so in their decks, so their figures are schematic figures (review R21). The 30 mismatch samples of av_mismatch are run by `.ci/run` at every corner; the 200 samples at tt are in doc/mismatch.md, and the crossings of the specification's ranges in doc/crossings.md.
+
+| Figure | Limit | tt | Worst | Worst at | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Av at 2.44 GHz | at least 10 dB | 17.23 dB | 15.89 dB | ss_cold | ac | extracted |
+| Av at ss, -40 C, 1.32 V | at least 10 dB | | 16.63 dB | ss_cold, 1.32 V | ac | extracted |
+| M1 drain-source voltage | at least 0.30 V | 0.505 V | 0.373 V | ss_hot | ac | extracted |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -25.5 dB | -13.8 dB | ss_cold | sparams | extracted |
+| Noise figure, 2.40 to 2.48 GHz | at most 4.0 dB | 1.48 dB | 1.83 dB | ss_hot | noise | extracted |
+| Rollett K, 10 MHz to 20 GHz | above 1 | 25.8 | 19.5 | ff_hot | sparams | extracted |
+| abs(delta), 10 MHz to 20 GHz | below 1 | 0.9931 | 0.9938 | ss_hot | sparams | extracted |
+| Wake-up | at most 150 ns | 48.5 ns | 61.0 ns | ss_hot | wake | extracted |
+| Tone gain after wake-up | at least 10 dB | 17.15 dB | 15.72 dB | ss_cold | wake | extracted |
+| Power-down current | at most 2 uA at ff_hot | 0.010 uA | 0.44 uA | ff_hot | supply | extracted |
+| Supply power | at most 10 mW at tt | 4.86 mW | 9.14 mW | ff_hot | supply | extracted |
+| Start-up current ratio | 0.9 to 1.1 | 1.00 | 1.00 | every corner | startup | extracted |
+| Excursion beyond the rails | at most 0.1 V | 0.032 V | 0.037 V | ff_hot | stress | extracted |
+| Time over 1.35 V | at most 1 ns | 0 ns | 0.48 ns | ff_hot | stress | extracted |
+| M1 saturation margin | at least 50 mV | 298 mV | 155 mV | ss_hot | headroom | leaves' schematics |
+| M1r saturation margin | at least 50 mV | 254 mV | 128 mV | ss_hot | headroom | leaves' schematics |
+| Bias devices' saturation margin | at least 50 mV | 88.1 mV | 62.9 mV | ss_hot | headroom | leaves' schematics |
+| NF, stretch | at most 3.0 dB at tt | 1.48 dB | 1.83 dB | ss_hot | noise | extracted |
+| Input P1dB, stretch | at least -22 dBm at tt | -8.83 dBm | -11.16 dBm | ss_hot | compression | extracted |
+
+The noise figure at ss_cold is not in that run: `make corners` found no operating point for the noise bench there, before Gear integration was set for ngspice's last-resort transient (doc/failures.md). `signoff sim signoff/ledrx.toml noise --corner ss_cold` with the fix gave 1.53 dB. The power and power-down current rows are judged where the specification states them (tt, and ff_hot at 85 C); the worst column shows the largest at any corner.
+
+The block benches run on the leaves' schematics and hold rows of the project's own, in the same run:
 
 | Figure | Limit | tt | Worst | Worst at | Bench |
 |---|---|---|---|---|---|
-| Av at 2.44 GHz | at least 10 dB | 15.8 dB | 14.8 dB | ss_cold | ac |
-| Av, 30 mismatch samples | at least 10 dB | | 15.1 dB | tt, sample 4 | ac |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -20.6 dB | -13.4 dB | ss_cold | sparams |
-| Noise figure, 2.40 to 2.48 GHz | at most 4.0 dB | 1.79 dB | 2.19 dB | ss_hot | noise |
-| Rollett K, 10 MHz to 20 GHz | above 1 | 22.4 | 18.9 | ff_hot | sparams |
-| abs(delta), 10 MHz to 20 GHz | below 1 | 0.993 | 0.994 | ss_hot | sparams |
-| Wake-up | at most 150 ns | 44.6 ns | 73.8 ns | ss_cold | wake |
-| Tone gain after wake-up | at least 10 dB | 15.8 dB | 14.6 dB | ss_cold | wake |
-| Power-down current | at most 2 uA at ff_hot | 0.025 uA | 0.22 uA | ff_hot | supply |
-| Supply power | at most 10 mW at tt | 4.86 mW | | | supply |
-| Start-up current ratio | 0.9 to 1.1 | 1.00 | 1.00 | every corner | startup |
-| NF, stretch | at most 3.0 dB at tt | 1.79 dB | | | noise |
-| Input P1dB, stretch | at least -22 dBm at tt | -14.1 dBm | | | compression |
+| Bias start-up time | at most 20 ns | 4.42 ns | 8.54 ns | ss_hot | bias |
+| Bias boost ratio while fast | 9 to 11 | 9.66 | 9.45 | ss_hot | bias |
+| Replica current ratio | 28 to 34 | 30.87 | 33.07 | ff_hot | replica |
+| Transmission gate resistance | at most 2 kOhm | 566 ohm | 668 ohm | ss_hot | replica |
+| One-shot pulse | 25 to 90 ns | 43.0 ns | 34.0 / 53.9 ns | ff_cold / ss_hot | pd |
+| rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | 1.00 | every corner | rppd_noise |
 
-The Verilog-A model and its agreement row are not built yet. signoff/pending lists every open item.
+The Verilog-A model, its agreement row, the datasheet and the model's fault are not built yet; signoff/pending lists them.
 
 ## Use
 
 ```
-make typ      # every bench at tt, macro and block, with its figures
-make check    # pytest, then signoff run on every configuration in signoff/
+make typ        # every bench at tt, macro and block, with its figures
+make check      # pytest, then signoff run on every configuration in signoff/
+make layout     # draw ledrx_ic into build/layout/
+make drc        # the kit's DRC on ledrx_ic (signoff run signoff/ledrx_ic.toml --only drc)
+make lvs        # LVS of ledrx_ic against circuits/ledrx_ic.spice
+make pex        # extract ledrx_ic and run its ac row on the extracted netlist
+make picture    # redraw doc/ledrx_ic.png from the layout
+make corners    # every bench at the five corners, as one table (CORES=N cores a bench)
+make mc         # 200 mismatch samples of ac, sparams and headroom at tt (CORES=N)
+make crossings  # the block, ac, wake and headroom benches at the crossings; writes doc/crossings.md
 ```
 
-`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt.
+`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc` and `make crossings` run outside CI. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool installed on the machine. `signoff run` judges each configuration in signoff/ against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, KLayout (the layout scripts and the kit's DRC and LVS decks), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool installed on the machine. `signoff run` judges each configuration in signoff/ against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. signoff/ledrx.toml signs the macro's rows off with ledrx_ic extracted; signoff/ledrx_ic.toml checks the drawn cell (DRC, LVS, extraction and its av row). Each holds one planted fault, a patch in tests/faults/ that `signoff run` applies to a copy: a drain coil typed in picohenries, which row av must catch, and a missing strap to Ccas in the layout script, which LVS must catch.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | The four blocks (ledrx_bias, ledrx_replica, ledrx_core, ledrx_pd), the on-chip cell ledrx_ic and the macro ledrx with its lumped coils |
+| layout/ | The drawing scripts of ledrx_ic and its blocks (KLayout PCells of the kit, placed and wired by hand-written coordinates) and the picture script |
 | benches/ | ngspice decks, with the parts outside the macro in benches/fixture.spice |
-| ledrx/ | Device tables, sizing, S-parameters, noise figure, envelope and compression |
-| tests/ | pytest of the measurement code, with its inputs in tests/cases/ |
+| ledrx/ | Device tables, sizing, S-parameters, noise figure, envelope, compression, stress, and the corner, crossing and mismatch runners |
+| tests/ | pytest of the measurement code, with its inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review and the log of design failures |
+| doc/ | The design review, the log of design failures, the mismatch and crossing runs, and the picture of the drawn cell |

@@ -1,6 +1,6 @@
 # Crossings
 
-The corners of the limits pair slow MOS with a low supply and wcs passives, and fast MOS with a high supply and bcs passives. The crossings below are the other ends of the specification's ranges. We run each block's shortest bench (bias, replica, pd), the macro's ac and wake benches and the headroom bench there once, outside CI, on the schematic.
+The corners of the limits pair slow MOS with a low supply and wcs passives, and fast MOS with a high supply and bcs passives. The crossings below are the other ends of the specification's ranges. We run each block's shortest bench (bias, replica, pd), the macro's ac and wake benches and the headroom bench there once, outside CI. The block benches and the headroom bench instantiate the leaves' schematics. The ac and wake benches use ledrx_ic's schematic at the crossings run in their own folders, and at the two run by signoff sim they use its extracted netlist, build/extracted/ledrx_ic.spice, which existed for this run.
 
 | Crossing | MOS | Temperature | vdd | vdig | res, cap, hbt | Run by |
 |---|---|---|---|---|---|---|
@@ -15,28 +15,28 @@ signoff cannot express a passive corner apart from its MOS corner, so those cros
 
 ## Failures
 
-- ac at ss_cold_bcs: ngspice: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; see /work/main/build/crossings/ss_cold_bcs/ac/run.log
+Every bench printed its figures at every crossing.
 
 ## Figures
 
 | Bench | Figure | ss_cold_1v32 | ff_hot_1v08 | ff_cold_wcs | ff_hot_wcs | ss_cold_bcs | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| bias | irep_op_ua | 90.861 | 167.16 | 100.23 | 144.76 | 99.944 | 153.95 |
-| bias | ipd_ua | 0.0054227 | 0.065898 | 0.0068402 | 0.074378 | 0.0050605 | 0.0084995 |
-| bias | irep_ua | 90.861 | 167.16 | 100.23 | 144.76 | 99.944 | 153.95 |
-| bias | vrep_v | 0.71228 | 0.61201 | 0.60785 | 0.59154 | 0.7222 | 0.72794 |
-| bias | idd_ua | 229.66 | 427.55 | 246.56 | 358.24 | 264.38 | 405.87 |
-| bias | t_settle | 1.2068e-06 | 1.2076e-06 | 1.2067e-06 | 1.204e-06 | 1.2058e-06 | 1.2084e-06 |
-| bias | startup_ns | 6.79 | 7.525 | 6.676 | 3.976 | 5.765 | 8.399 |
-| bias | irep_boost_ua | 884.2 | 1589.2 | 976.69 | 1407.9 | 953.77 | 1400.6 |
-| bias | boost_ratio | 9.7314 | 9.5069 | 9.7447 | 9.7256 | 9.5431 | 9.0979 |
-| bias | t_boost | 1.5028e-06 | 1.502e-06 | 1.5029e-06 | 1.5025e-06 | 1.5023e-06 | 1.5017e-06 |
-| bias | boost_ns | 2.759 | 1.966 | 2.805 | 2.483 | 2.252 | 1.627 |
-| bias | t_release | 1.6032e-06 | 1.6021e-06 | 1.6033e-06 | 1.6028e-06 | 1.6023e-06 | 1.6018e-06 |
-| bias | release_ns | 3.105 | 2.025 | 3.258 | 2.758 | 2.29 | 1.742 |
-| bias | t_wake | 2.7069e-06 | 2.7076e-06 | 2.7068e-06 | 2.7036e-06 | 2.7053e-06 | 2.7081e-06 |
-| bias | startup_boost_ns | 6.9 | 7.563 | 6.716 | 3.508 | 5.276 | 8.01 |
-| bias | irep_end_ua | 90.862 | 167.16 | 100.23 | 144.76 | 99.945 | 153.95 |
+| bias | irep_op_ua | 72.082 | 193.31 | 95.251 | 166.32 | 80.965 | 157.95 |
+| bias | ipd_ua | 0.0056547 | 0.067211 | 0.0076369 | 0.077712 | 0.0051899 | 0.0091449 |
+| bias | irep_ua | 72.082 | 193.31 | 95.252 | 166.32 | 80.965 | 157.95 |
+| bias | vrep_v | 0.68982 | 0.63431 | 0.60261 | 0.61127 | 0.70082 | 0.73194 |
+| bias | idd_ua | 185.96 | 491.06 | 235.72 | 408.58 | 218.45 | 416.84 |
+| bias | t_settle | 1.2091e-06 | 1.2065e-06 | 1.2079e-06 | 1.2063e-06 | 1.2067e-06 | 1.2091e-06 |
+| bias | startup_ns | 9.076 | 6.443 | 7.86 | 6.218 | 6.652 | 9.006 |
+| bias | irep_boost_ua | 703.11 | 1814.9 | 928.58 | 1614.3 | 778.49 | 1428.2 |
+| bias | boost_ratio | 9.7543 | 9.3884 | 9.7487 | 9.7059 | 9.6151 | 9.0419 |
+| bias | t_boost | 1.5033e-06 | 1.5018e-06 | 1.503e-06 | 1.5023e-06 | 1.5027e-06 | 1.5016e-06 |
+| bias | boost_ns | 3.212 | 1.714 | 2.903 | 2.262 | 2.603 | 1.539 |
+| bias | t_release | 1.6038e-06 | 1.6018e-06 | 1.6034e-06 | 1.6025e-06 | 1.6028e-06 | 1.6017e-06 |
+| bias | release_ns | 3.708 | 1.756 | 3.395 | 2.463 | 2.718 | 1.673 |
+| bias | t_wake | 2.7091e-06 | 2.7064e-06 | 2.7079e-06 | 2.7062e-06 | 2.706e-06 | 2.7086e-06 |
+| bias | startup_boost_ns | 9.089 | 6.347 | 7.858 | 6.168 | 5.911 | 8.536 |
+| bias | irep_end_ua | 72.083 | 193.31 | 95.252 | 166.32 | 80.967 | 157.96 |
 | replica | vrep_v | 0.72979 | 0.56756 | 0.61892 | 0.56125 | 0.74166 | 0.69136 |
 | replica | vx_v | 0.55085 | 0.47472 | 0.64215 | 0.689 | 0.33115 | 0.37571 |
 | replica | vxr_v | 0.51412 | 0.41875 | 0.54244 | 0.50535 | 0.31178 | 0.348 |
@@ -46,9 +46,9 @@ signoff cannot express a passive corner apart from its MOS corner, so those cros
 | replica | gfall | 0.72979 | 0.5676 | 0.61892 | 0.56129 | 0.74166 | 0.69136 |
 | replica | g_err_mv | 0.003 | 0.0864 | 0.0046 | 0.0894 | 0.0007 | 0.0018 |
 | replica | gpost | 0.73054 | 0.56822 | 0.61956 | 0.56176 | 0.74236 | 0.69197 |
-| replica | g_post_mv | 0.7534 | 0.7008 | 0.6482 | 0.5617 | 0.6982 | 0.6155 |
+| replica | g_post_mv | 0.7534 | 0.7008 | 0.6482 | 0.5617 | 0.6981 | 0.6155 |
 | replica | gend | 0.73021 | 0.56782 | 0.61927 | 0.56151 | 0.74196 | 0.69162 |
-| replica | g_end_mv | 0.4187 | 0.303 | 0.3606 | 0.3159 | 0.2962 | 0.266 |
+| replica | g_end_mv | 0.4186 | 0.303 | 0.3606 | 0.3159 | 0.2961 | 0.266 |
 | replica | vrepmax | 0.72979 | 0.61715 | 0.61892 | 0.56129 | 0.99223 | 0.97808 |
 | replica | vrep_peak_v | 0.72979 | 0.61715 | 0.61892 | 0.56129 | 0.99223 | 0.97808 |
 | replica | rb_ohm | 43634 | 36496 | 43636 | 44573 | 35728 | 36458 |
@@ -73,7 +73,7 @@ signoff cannot express a passive corner apart from its MOS corner, so those cros
 | pd | fast_off | 3.0121e-09 | 5.2074e-06 | 5.8983e-08 | 5.1235e-06 | 1.2378e-09 | 1.0274e-07 |
 | pd | g_off | 0.0085574 | 0.015547 | 0.0082241 | 0.010143 | 0.01565 | 0.017796 |
 | pd | vcas_off | 3.9969e-09 | 1.9976e-05 | 1.0637e-07 | 1.9329e-05 | 1.8977e-09 | 4.1605e-07 |
-| pd | isupply | -2.1969e-10 | -7.1857e-08 | -2.96e-09 | -8.8797e-08 | -8.2862e-11 | -1.5428e-09 |
+| pd | isupply | -2.1968e-10 | -7.1857e-08 | -2.96e-09 | -8.8797e-08 | -8.2867e-11 | -1.5428e-09 |
 | pd | tp_ns | 52.731 | 35.2 | 49.861 | 51.917 | 36.934 | 37.025 |
 | pd | tp2_ns | 52.731 | 35.2 | 49.861 | 51.917 | 36.934 | 37.025 |
 | pd | fast_delay_ns | 0.5724 | 0.437 | 0.3896 | 0.4139 | 0.6576 | 0.6793 |
@@ -83,36 +83,38 @@ signoff cannot express a passive corner apart from its MOS corner, so those cros
 | pd | fast_off_mv | 3.0121e-06 | 0.0052074 | 5.8983e-05 | 0.0051235 | 1.2378e-06 | 0.00010274 |
 | pd | g_clamp_mv | 8.5574 | 15.547 | 8.2241 | 10.143 | 15.65 | 17.796 |
 | pd | vcas_clamp_mv | 3.9969e-06 | 0.019976 | 0.00010637 | 0.019329 | 1.8977e-06 | 0.00041605 |
-| pd | ipd_ua | 0.00021969 | 0.071857 | 0.00296 | 0.088797 | 8.2862e-05 | 0.0015428 |
-| ac | icore_ma | 2.7304 | 4.9173 | 3.1048 | 4.5145 | failed | 4.5316 |
-| ac | ratio | 29.948 | 29.383 | 30.913 | 31.133 | failed | 29.366 |
-| ac | mixer_gate_v | 0.45 | 0.45 | 0.45 | 0.45 | failed | 0.45 |
-| ac | m1_vds_v | 0.57338 | 0.43564 | 0.6551 | 0.66646 | failed | 0.34525 |
-| ac | av_db | 16.682 | 16.129 | 16.811 | 17.269 | failed | 15.855 |
-| ac | f_peak_ghz | 2.37 | 2.51 | 2.36 | 2.37 | failed | 2.52 |
-| wake | wake_ns | 53.79 | 35.66 | 50.95 | 52.84 | 38.24 | 37.5 |
-| wake | gain_db | 16.528 | 16.089 | 16.649 | 17.12 | 15.471 | 15.811 |
-| wake | fast_width_ns | 52.97 | 35.38 | 50.02 | 52.07 | 37.26 | 37.34 |
-| wake | gate_error_mv | -2.53 | -5.6 | 5.79 | 2.96 | -1.6 | -12.34 |
-| wake | vcas_error_mv | 0.47 | 0.31 | 0.05 | -0 | -0.22 | 0.42 |
-| headroom | margin_m1_mv | 403.73 | 192.25 | 473.73 | 436.38 | 164.53 | 112.01 |
-| headroom | margin_m2_mv | 559.65 | 371.01 | 459.37 | 389 | 541.85 | 480.06 |
-| headroom | margin_m1r_mv | 363.39 | 147.13 | 353.84 | 274.49 | 144.79 | 87.368 |
-| headroom | margin_m2r_mv | -34.816 | -60.059 | -209.74 | -269.37 | 201.1 | 154.26 |
-| headroom | margin_mn1_mv | 326.54 | 148.55 | 230.48 | 138.45 | 332.46 | 246.08 |
-| headroom | margin_mn2_mv | 221.54 | -4.0493 | 142.82 | 13.351 | 199.7 | 61.914 |
-| headroom | margin_mc2_mv | 267.13 | 158.07 | 421.03 | 423.79 | 19.356 | 5.2952 |
-| headroom | margin_mnc1_mv | 285.19 | 86.684 | 189.98 | 78.022 | 288.26 | 181.65 |
-| headroom | margin_mnc2_mv | 436.31 | 203.62 | 310.11 | 193.56 | 439.76 | 332.97 |
-| headroom | margin_mn3_mv | 232.37 | 13.819 | 151.9 | 31.364 | 210.75 | 82.562 |
-| headroom | margin_mc3_mv | 282.57 | 194.99 | 437.51 | 458.29 | 35.42 | 38.921 |
-| headroom | margin_mp1_mv | 431.84 | 280.59 | 338.62 | 268.11 | 439.47 | 377.43 |
-| headroom | margin_mp2_mv | 721.71 | 484.27 | 812.61 | 763.76 | 457.58 | 385.72 |
-| headroom | margin_mpc_mv | 253.63 | 231.25 | 455.75 | 514.47 | -7.5544 | 21.678 |
-| headroom | margin_mp3_mv | 437.71 | 276.36 | 344.41 | 266.05 | 443.68 | 374.27 |
-| headroom | margin_mp4_mv | 474.24 | 236.71 | 570.25 | 517.77 | 205.36 | 122.01 |
-| headroom | headroom_min_mv | 221.54 | 13.819 | 142.82 | 5.113 | 19.355 | 5.2952 |
+| pd | ipd_ua | 0.00021968 | 0.071857 | 0.00296 | 0.088797 | 8.2867e-05 | 0.0015428 |
+| ac | icore_ma | 2.1957 | 5.6234 | 2.969 | 5.0874 | 2.4266 | 4.6436 |
+| ac | mixer_gate_v | 0.45 | 0.45 | 0.45 | 0.45 | 0.45 | 0.45 |
+| ac | m1_vds_v | 0.59251 | 0.41806 | 0.6594 | 0.65119 | 0.36313 | 0.34218 |
+| ac | av_db | 16.626 | 16.993 | 16.908 | 17.74 | 15.067 | 15.955 |
+| ac | f_peak_ghz | 2.37 | 2.52 | 2.38 | 2.39 | 2.54 | 2.55 |
+| wake | wake_ns | 58.88 | 39.74 | 50.8 | 52.83 | 38.23 | 37.48 |
+| wake | gain_db | 16.465 | 16.958 | 16.767 | 17.614 | 15.04 | 15.928 |
+| wake | fast_width_ns | 57.98 | 39.44 | 50.01 | 52.07 | 37.26 | 37.34 |
+| wake | gate_error_mv | 1.37 | -8.64 | 6.06 | 2.75 | -0.67 | -13.31 |
+| wake | vcas_error_mv | -3.44 | -2.33 | 0.01 | -0.02 | -0.23 | 0.44 |
+| headroom | ratio | 30.393 | 29.063 | 31.106 | 30.529 | 29.924 | 29.324 |
+| headroom | margin_m1_mv | 434.15 | 164.14 | 480.56 | 412.71 | 193.64 | 107.17 |
+| headroom | margin_m2_mv | 555.48 | 374.19 | 458.54 | 392.09 | 538.22 | 480.77 |
+| headroom | margin_m1r_mv | 389.51 | 122.38 | 355.56 | 268.81 | 173.26 | 82.739 |
+| headroom | margin_m2r_mv | -61.126 | -33.739 | -214.32 | -252.72 | 174.45 | 159.21 |
+| headroom | margin_mn1_mv | 322.77 | 153.61 | 230.07 | 143.02 | 328.78 | 247.47 |
+| headroom | margin_mn2_mv | 96.109 | 73.977 | 99.592 | 86.873 | 87.343 | 68.425 |
+| headroom | margin_mc2_mv | 459.59 | 141.08 | 517.7 | 407.64 | 205.87 | 79.034 |
+| headroom | margin_mnc1_mv | -129.87 | -202.55 | -147.21 | -191.85 | -136.78 | -180.2 |
+| headroom | margin_mnc2_mv | 528.56 | 359.65 | 410.38 | 347.25 | 535.1 | 484.82 |
+| headroom | margin_mn3_mv | 105.79 | 83.792 | 106.78 | 99.757 | 95.656 | 80.765 |
+| headroom | margin_mc3_mv | 434.02 | 94.98 | 487.94 | 366.1 | 178.22 | 34.984 |
+| headroom | margin_mp1_mv | 405.26 | 249.32 | 315.15 | 237.69 | 412.13 | 342.38 |
+| headroom | margin_mp2_mv | 760.65 | 513.21 | 841.64 | 789.81 | 501.07 | 428.89 |
+| headroom | margin_mpc_mv | 445.62 | 167.42 | 538.88 | 454.59 | 179.06 | 66.049 |
+| headroom | margin_mp3_mv | 429.7 | 284.76 | 342.57 | 273.66 | 436.07 | 375.75 |
+| headroom | margin_mp4_mv | 506.05 | 203.32 | 577.53 | 490.08 | 236.88 | 116.06 |
+| headroom | n2_below_vbn_mv | 198.35 | 30.516 | 98.715 | 5.7368 | 213.93 | 133.57 |
+| headroom | n3_below_vbn_mv | 216.98 | 69.817 | 123.29 | 43.267 | 233.12 | 166.71 |
+| headroom | headroom_min_mv | 96.109 | 73.977 | 99.592 | 86.873 | 87.343 | 34.984 |
 
 ## Run
 
-Made by `make crossings` on 2026-12-24 (started 09:34 UTC), on circuits/ at commit f8471d9, with no uncommitted changes. The folders of each run are in build/crossings/.
+Made by `make crossings` on 2026-12-24 (started 20:10 UTC), on circuits/ at commit 53b8a4b, with uncommitted changes in circuits/ledrx_bias.spice, circuits/ledrx_core.spice. The folders of each run are in build/crossings/.
