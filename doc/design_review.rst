@@ -129,10 +129,10 @@ doc/crossings.md.
        (``optran 1 1 1 1n 3u 1u``), with Gear integration for that transient. Replacing xr1 by an ideal resistor let plain Newton converge, and
        a ramped transient reached the same point, so the circuit has one operating point there and
        the failure lies in ngspice's path from an all-off start (doc/failures.md).
-     - Row av_ss_cold_1v32; row av_mismatch at every corner.
+     - Row av_ss_cold_1v32; row nf at ss_cold.
      - ``make corners``, extracted: 16.6 dB. ``make corners`` found the noise bench at ss_cold
        without an operating point before Gear was set; ``signoff sim ... noise --corner ss_cold``
-       then gave 1.53 dB. Every ac sample at every corner: see the README's clean-clone run.
+       then gave 1.53 dB, and the clean-clone run of 2013600 gave NF at all five corners.
    * - R13
      - vcas was the slow node of the wake-up.
      - Margin on wake
@@ -169,7 +169,8 @@ doc/crossings.md.
      - Wake cut to 300 ns, KLU in the transient decks, long transients listed first; .ci/run prints
        its CPU time.
      - .ci/run.
-     - See the README for the clean-clone run's times.
+     - Clean clone of 2013600: 23.3 minutes on 8 cores, 107.6 CPU-minutes; the longest run is
+       compression at ss_cold (17 minutes, extracted).
    * - R20, R22
      - Model input shunt; model fault inside the model's structure.
      - Model
