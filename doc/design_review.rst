@@ -170,7 +170,8 @@ doc/crossings.md.
        its CPU time.
      - .ci/run.
      - Clean clone of 2013600: 23.3 minutes on 8 cores, 107.6 CPU-minutes; the longest run is
-       compression at ss_cold (17 minutes, extracted).
+       compression at ss_cold (17 minutes, extracted). One extracted wake run took 5.7 minutes at
+       tt in ``make corners``.
    * - R20, R22
      - Model input shunt; model fault inside the model's structure.
      - Model
