@@ -125,10 +125,11 @@ doc/crossings.md.
    * - R12
      - No operating point at ss, -40 C, 1.32 V.
      - Breaks every small-signal row there
-     - rshunt in every macro deck, and ngspice's last resort made a 1 us supply ramp in 1 ns steps
-       (``optran 1 1 1 1n 3u 1u``), with Gear integration for that transient. Replacing xr1 by an ideal resistor let plain Newton converge, and
-       a ramped transient reached the same point, so the circuit has one operating point there and
-       the failure lies in ngspice's path from an all-off start (doc/failures.md).
+     - rshunt in every macro deck, and ngspice's last resort made a transient to 3 us in 1 ns
+       steps under Gear (``optran 1 1 1 1n 3u 1u``). Replacing xr1 by an ideal resistor let plain
+       Newton converge, and a transient with PWL supply ramps reached the same point, so the circuit
+       has one operating point there and the failure lies in ngspice's path from an all-off start
+       (doc/failures.md).
      - Row av_ss_cold_1v32; row nf at ss_cold.
      - ``make corners``, extracted: 16.6 dB. ``make corners`` found the noise bench at ss_cold
        without an operating point before Gear was set; ``signoff sim ... noise --corner ss_cold``
@@ -223,7 +224,9 @@ Review of the drawn cell
 ------------------------
 
 A helper that had no part in the layout tried to break the drawn, checked and extracted ledrx_ic
-with runs of its own (D1 to D5). It found these faults; each fix was then run as named.
+with runs of its own (D1 to D5). A second helper, new to the work, then tried to break the repairs
+(the reference PMOS row, Cex and the operating-point fallback) in twelve runs of its own (E1, E2).
+Each fix was then run as named.
 
 .. list-table::
    :header-rows: 1
@@ -239,10 +242,10 @@ with runs of its own (D1 to D5). It found these faults; each fix was then run as
      - The headroom bench found no operating point at ss_cold with KLU, and the ac bench none in
        mismatch samples 23 and 25 at ss_cold (extracted).
      - Breaks rows at ss_cold
-     - As R12: a ramped transient as ngspice's last resort.
+     - As R12: a 1 ns step transient under Gear as ngspice's last resort.
      - Rows bias_margin and av_mismatch at ss_cold.
-     - ``make corners``: headroom ran at all five corners. With Cex at 7.8 um and the ramped last
-       resort, all 30 ac samples at ss_cold converged (14.54 dB at worst).
+     - ``make corners``: headroom ran at all five corners. With Cex at 7.8 um and that last resort,
+       all 30 ac samples at ss_cold converged (14.54 dB at worst).
    * - D2
      - With the 8 um reference PMOS, the headroom bench gave 56 mV at ss_hot, and 10 of 30
        mismatch samples fell below 50 mV (38.8 mV worst).
@@ -275,3 +278,22 @@ with runs of its own (D1 to D5). It found these faults; each fix was then run as
      - ``make mc``; row av_mismatch.
      - Open. No run was made with wire resistance (the configuration extracts ``parasitics = "c"``),
        and no electromigration check was run on the boost lines.
+   * - E1
+     - The twelve-finger reference PMOS row, ordered A B B A A C C B B A, put xmp1's centroid
+       0.44 um and xmpc's 0.88 um off xmp2's, from the finger positions in layout/bias.py and the
+       gate poly in the GDS. The row drawn before it had xmp1 and xmp2 on one centroid.
+     - Matching
+     - Ordered A A B B C C B B A A with off dummies on vdd, so all three share the row's centre,
+       with one more vbp gate riser.
+     - ``make drc`` and ``make lvs``; the clean-clone run.
+     - DRC and LVS pass. See the README for the clean-clone run of the redrawn row.
+   * - E2
+     - The decks' comments said ``optran``'s last argument ramps the supplies over 1 us. An RC
+       probe run by ``optran 0 0 0 1n 3u 1u`` gave exactly the step response (0.99995 V at 3 us,
+       where a ramp gives 0.99969 V), so ngspice 45 switches the sources on at once.
+     - Wrong rationale
+     - The comments and doc/failures.md now say so. Forcing the ac run at ss_cold onto that
+       transient matched Newton within 0.1 uV on every net with a DC path and moved av_db by
+       0.006 dB; four nets held only by capacitance kept up to 0.19 V from the step.
+     - signoff's note on the noise bench at ss_cold, which takes that fallback.
+     - Open as a note: the noise figure at ss_cold comes from the fallback's operating point.

@@ -204,14 +204,14 @@ def bias(library):
     tap(cell, library, wiring, "ntap_23x1", "vdd", "t1", tie + 1.55)
 
     # REFERENCE MIRROR XMP1, XMP2, XMPC AND START-UP PULL-UP
-    # xmp1 (A), xmp2 (B) and xmpc (C) share one diffusion as dummy A B B A A C C B B A dummy, with
-    # xmp2 on the array's centre. The dummies are vbp on every side.
+    # xmp1 (A), xmp2 (B) and xmpc (C) share one diffusion as dummy A A B B C C B B A A dummy, so all
+    # three sit on the array's centre. The dummies are off, with gate, source and drain on vdd.
     p1 = tie + 1.55 + 1.0 + 0.8
     wiring.channel("p1", p1 + 4.0 + EDGE, ["vbn", "sense", "vbp", "vcn", "vdd", "pdb"])
     gate_y = mos(cell, library, wiring, "pmos_w0p15_l8_ng1", 2.2, p1, "p1", ["vdd", "sense"], "vss")       # xmsu_pu
     mos(cell, library, wiring, "pmos_w48_l05_ng12", 11.4, p1, "p1",
-        ["vbp", "vbp", "vdd", "vbn", "vdd", "vbp", "vdd", "vcn", "vdd", "vbn", "vdd", "vbp", "vbp"],
-        "vbp")                                                                                          # xmp1, xmp2, xmpc
+        ["vdd", "vdd", "vbp", "vdd", "vbn", "vdd", "vcn", "vdd", "vbn", "vdd", "vbp", "vdd", "vdd"],
+        ["vdd"] + ["vbp"] * 10 + ["vdd"])                                                       # xmp1, xmp2, xmpc
     mos(cell, library, wiring, "pmos_w1_l013_ng1", 22.72, p1, "p1", ["vbp", "vdd"], "pdb")               # xmpd_vbp
     rect(cell, "pSD", 2.02, p1 - 0.3, 23.72, p1 + 4.3)
     p1_gate = gate_y
@@ -281,6 +281,7 @@ def bias(library):
         ("pdb", 19.035, at("n1", "pdb"), n1_gate + 2.0),
         ("fast", 20.305, at("n1", "fast"), n1_gate + 2.0),
         ("pdb", 23.125, p1_gate, at("p1", "pdb")),
+        ("vbp", 14.2, p1_gate, at("p1", "vbp")),
         ("pdh", 9.6, p5_gate, at("p5", "pdh")),
         ("pdb", 15.615, p5_gate, at("p5", "pdb")),
         ("fast", 20.405, p5_gate, at("p5", "fast")),
