@@ -27,13 +27,9 @@ xmixer rfout mg vmix 0 ledrx_mixer
 * ratio is measured in the headroom bench, because a second bias copy here broke the operating point.
 * KLU gives the same figures as the default solver in half the time.
 .options method=gear reltol=1e-4 rshunt=1e10 klu
-* When Newton, gmin stepping and source stepping all fail, ngspice's last resort is a transient
-* from 0 V. Its default (100 ns steps, the supplies switched on at once) stopped on a time step
-* too small at ss_cold on the extracted cell, so here it runs to 3 us in 1 ns steps, long after the
-* bias has started. The last argument asks for a 1 us supply ramp, but ngspice 45 switches the
-* sources on at once all the same. Nets held only by capacitance keep the charge of that step.
-* method=gear is for that transient alone: with the trapezoidal rule it crawled for over
-* 10 minutes (see doc/failures.md).
+* Last resort for the operating point: 1 ns steps from 0 V to 3 us, because ngspice's default
+* 100 ns steps failed at ss_cold (extracted). ngspice 45 ignores the 1 us ramp asked for.
+* Gear is for that transient alone; under trap it crawled (see doc/failures.md).
 .control
 set num_threads=1
 optran 1 1 1 1n 3u 1u

@@ -27,12 +27,8 @@ xmrsw sb fast 0 0 sg13_lv_nmos w=100u l=0.13u ng=20
 * rshunt as in the ac bench: Newton failed at ss_cold without it (see doc/failures.md).
 .option method=gear reltol=1e-4 rshunt=1e10 klu
 
-* When Newton, gmin stepping and source stepping all fail, ngspice's last resort is a transient
-* from 0 V. Its default (100 ns steps, the supplies switched on at once) stopped on a time step
-* too small at ss_cold on the extracted cell, so here it runs to 3 us in 1 ns steps, long after the
-* bias has started. The last argument asks for a 1 us supply ramp, but ngspice 45 switches the
-* sources on at once all the same. Nets held only by capacitance keep the charge of that step.
-* See doc/failures.md.
+* Last resort for the operating point: 1 ns steps from 0 V to 3 us, because ngspice's default
+* 100 ns steps failed at ss_cold (extracted). ngspice 45 ignores the 1 us ramp asked for.
 .control
 set num_threads=1
 optran 1 1 1 1n 3u 1u

@@ -36,12 +36,8 @@ rld ld_loss vdd 4.6
 * The post step takes the devices and their nodes from the flat listing and the voltages from the raw file.
 * nointernals leaves out the compiled models' inner nodes, which are all but 79 of the 3236 vectors.
 * 200 ps step limit: with 1 ns the ff_cold run stopped on a time step too small some 30 ns after en rose.
-* When Newton, gmin stepping and source stepping all fail, ngspice's last resort is a transient
-* from 0 V. Its default (100 ns steps, the supplies switched on at once) stopped on a time step
-* too small at ss_cold on the extracted cell, so here it runs to 3 us in 1 ns steps, long after the
-* bias has started. The last argument asks for a 1 us supply ramp, but ngspice 45 switches the
-* sources on at once all the same. Nets held only by capacitance keep the charge of that step.
-* See doc/failures.md.
+* Last resort for the operating point: 1 ns steps from 0 V to 3 us, because ngspice's default
+* 100 ns steps failed at ss_cold (extracted). ngspice 45 ignores the 1 us ramp asked for.
 .control
 set num_threads=1
 optran 1 1 1 1n 3u 1u
