@@ -170,7 +170,7 @@ doc/crossings.md.
      - Wake cut to 300 ns, KLU in the transient decks, long transients listed first; .ci/run prints
        its CPU time.
      - .ci/run.
-     - Clean clone of 2013600: 23.3 minutes on 8 cores, 107.6 CPU-minutes; the longest run is
+     - Clean clone of 8b8722f: 20.5 minutes on 8 cores, 102.6 CPU-minutes; the longest run is
        compression at ss_cold (17 minutes, extracted). One extracted wake run took 5.7 minutes at
        tt in ``make corners``.
    * - R20, R22
@@ -286,7 +286,8 @@ Each fix was then run as named.
      - Ordered A A B B C C B B A A with off dummies on vdd, so all three share the row's centre,
        with one more vbp gate riser.
      - ``make drc`` and ``make lvs``; the clean-clone run.
-     - DRC and LVS pass. See the README for the clean-clone run of the redrawn row.
+     - Clean clone of 8b8722f: DRC and LVS pass, and every row but the model's is met with the
+       redrawn row (av 15.89 dB at worst, as before).
    * - E2
      - The decks' comments said ``optran``'s last argument ramps the supplies over 1 us. An RC
        probe run by ``optran 0 0 0 1n 3u 1u`` gave exactly the step response (0.99995 V at 3 us,

@@ -47,7 +47,7 @@ Every figure below comes from `make corners` on commit 4982e10 (build/corners), 
 | NF, stretch | at most 3.0 dB at tt | 1.48 dB | 1.83 dB | ss_hot | noise | extracted |
 | Input P1dB, stretch | at least -22 dBm at tt | -8.83 dBm | -11.16 dBm | ss_hot | compression | extracted |
 
-`.ci/run` on a clean clone of commit 2013600 gave the same worst figures for every row, with NF at all five corners (1.15 to 1.83 dB) and av_mismatch from 16.72 to 17.72 dB over its 30 samples at tt. It ended SIGNOFF OPEN for ledrx, with only the model's row open, and SIGNOFF PASS for ledrx_ic (zero DRC errors, LVS match, both faults caught). It took 23.3 minutes on 8 cores and 107.6 CPU-minutes, of which the spec check of ledrx took 1330 s; compression at ss_cold is the longest single run (17 minutes). signoff notes that the noise bench's operating point at ss_cold came from ngspice's transient fallback; a copy of the ac run there gave the same operating point by Newton and by the ramp (g within 1 uV).
+`.ci/run` on a clean clone of commit 8b8722f, with the reference PMOS row redrawn on one centroid, gave the same worst figures for every row, with NF at all five corners (1.15 to 1.83 dB) and av_mismatch from 16.65 to 17.75 dB over its 30 samples at tt. It ended SIGNOFF OPEN for ledrx, with only the model's row open, and SIGNOFF PASS for ledrx_ic (zero DRC errors, LVS match, both faults caught). It took 20.5 minutes on 8 cores and 102.6 CPU-minutes (from `time`, because the script's own CPU line printed 0.0 in that run), of which the spec check of ledrx took 1158 s; compression at ss_cold is the longest single run (17 minutes). signoff notes that the noise bench's operating point at ss_cold came from ngspice's transient fallback; a copy of the ac run there gave the same operating point by Newton and by the ramp (g within 1 uV).
 
 The noise figure at ss_cold is not in the `make corners` run: `make corners` found no operating point for the noise bench there, before Gear integration was set for ngspice's last-resort transient (doc/failures.md). `signoff sim signoff/ledrx.toml noise --corner ss_cold` with the fix gave 1.53 dB. The power and power-down current rows are judged where the specification states them (tt, and ff_hot at 85 C); the worst column shows the largest at any corner.
 

@@ -43,4 +43,4 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **xmc2 left saturation at ss_hot with bcs passives (-3 mV).** The design review of the drawn cell ran the bias crossings and found the 0.56 um diode and 8 um reference PMOS left xmc2 no margin there, and the headroom bench gave 56 mV at ss_hot with 10 of 30 mismatch samples under 50 mV. The reference PMOS xmp1 and xmp2 are now 16 um (ng = 4), which lowers vbp's overdrive and lifts vbp, xmpc is 8 um, the diode pair is 0.58 um, and xr1 is back at 9.7 um (irep 125.2 uA at tt). The drawn row holds the three PMOS as one twelve-finger device with dummies at both ends, ordered A A B B C C B B A A so that all three share one centroid (the first drawing, A B B A A C C B B A, left xmp1 0.44 um and xmpc 0.88 um off xmp2's centroid). The headroom bench gives 88.1 (tt), 79.6 (ss_cold), 62.9 (ss_hot), 109.2 (ff_cold) and 96.1 mV (ff_hot) on the schematic, and a sweep of the crossings leaves xmpc, xmc2, xmn2 and xmn3 at least 60 mV; xmc3, the replica's cascode, keeps 28 mV at ss_hot with bcs passives (see doc/crossings.md).
 - **The operating point still failed at ss_cold in some runs of the extracted cell.** With rshunt in every deck, 2 of 30 mismatch samples of the ac bench at ss_cold (samples 23 and 25) and then the nominal sparams run at ss_cold gave no value: Newton, gmin stepping, source stepping and ngspice's transient operating point all failed, and the last one stopped on a time step too small. Which run failed moved with any small change: without KLU samples 23 and 25 converged but sample 29 ran past 600 s; nodesets on the enable logic (en, pd, pdb, fast, fastb, vcas) made all 30 samples converge but the nominal ac and sparams runs at ss_cold fail; rshunt=1e9 converged but moved av_db by 0.06 dB. In a copy of the failing nominal ac run, replacing xr1 (the bias reference's rppd) by an ideal resistor let plain Newton converge in 1 s, and a transient of our own from 0 V, with the supplies ramped over 1 us by PWL sources, reached the same operating point as Newton (g within 1 uV), so the circuit has one operating point there and the failure is in ngspice's path to it from an all-off start. ngspice's last resort, the transient operating point, switches the supplies on at once and takes 100 ns steps. The decks now set `optran 1 1 1 1n 3u 1u`, which keeps Newton, gmin and source stepping first and makes the last resort a transient to 3 us in 1 ns steps. Its last argument asks for a 1 us supply ramp, but the design review of the drawn cell showed with an RC probe that ngspice 45 switches the sources on at once all the same; in a copy of the ac run at ss_cold forced onto that transient, every net with a DC path matched Newton within 0.1 uV and av_db moved by 0.006 dB, while four nets held only by capacitance kept up to 0.19 V from the step. With it the ac bench gave all 30 mismatch samples at ss_cold (signoff sim, extracted) and the nominal sparams run at ss_cold gave S11 -12.44 dB. `make corners` then found the noise bench at ss_cold, which runs the default solver, failing the same way: the transient itself crawled under the trapezoidal rule (a copy ran over 10 minutes without ending) and stopped on a time step too small. With method=gear, which acts only on that transient in the small-signal decks, a copy of the run found each operating point through it in about 4.5 minutes, and the noise deck no longer runs a separate `op` before `.noise`; `signoff sim` then gave NF 1.53 dB at ss_cold in 4.1 minutes.
 - **The extracted input match sat low in frequency.** The drawn wiring adds 42 fF from g to s and 52 fF from g to vss, so with Cex at 92 fF the extracted S11 minimum lay at 2.41 GHz at tt and 2.30 GHz at ss_cold, where the band's worst S11 was -12.4 dB. Sweeping Cex in copies of the extracted sparams runs put the tt minimum at 2.43 GHz for 7.4 um, 2.44 GHz for 7.2 um and 2.45 GHz for 7.0 um squares. Cex is now a 7.2 um square (78 fF), which gives a band worst of -25.6 dB at tt, -13.8 dB at ss_cold and -15.6 dB at ff_hot in those copies; a 6.8 um square would balance ss_cold and ff_hot at -14.7 dB but centres tt at 2.46 GHz.
-- **`.ci/run` exited with 2 after every check had run.** The line that prints the CPU time named an awk array `system`, which is a built-in function in the machine's awk, so awk stopped on a syntax error and `set -e` ended the script. The arrays are now `user_time` and `system_time`; the clean-clone run of 2013600 had taken 107.6 CPU-minutes.
+- **`.ci/run` exited with 2 after every check had run.** The line that prints the CPU time named an awk array `system`, which is a built-in function in the machine's awk, so awk stopped on a syntax error and `set -e` ended the script. The arrays are now `user_time` and `system_time`; the clean-clone run of 2013600 had taken 107.6 CPU-minutes. The next clean-clone run then printed 0.0 minutes, because `times` in a pipe runs in a subshell that has no children. It now writes to a file first.
