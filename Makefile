@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MC_SAMPLES ?= 200
 CORES ?= 2
 
-.PHONY: tables size typ sparams blocks mc corners crossings layout test check clean picture drc lvs pex
+.PHONY: tables size typ sparams blocks mc corners crossings model linearity datasheet layout test check clean picture drc lvs pex
 
 tables: build/tables/nmos_tt.npz
 
@@ -41,6 +41,9 @@ corners:
 
 crossings:
 	$(PYTHON) -m ledrx.crossings --config $(CONFIG) --workers $(CORES)
+
+model:
+	$(PYTHON) -m ledrx.model_records --config $(CONFIG) --out build/model --cores $(CORES)
 
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py

@@ -79,12 +79,23 @@ def settling(time, env, start, window=FINAL_WINDOW, tolerance_db=TOLERANCE_DB):
 
 
 def error_at(time, value, at, f0, window=FINAL_WINDOW):
-    """A node's voltage over one period either side of at, less its mean over the last window."""
-    near = np.abs(time - at) <= 1.0 / f0
-    if near.sum() < 2:
-        raise ValueError(f"fewer than two samples within a period of {at:g} s")
-    final = float(np.mean(value[time >= time[-1] - window]))
-    return float(np.mean(value[near])) - final
+    """A node's mean over the period that ends at at, less its mean over the last window.
+
+    Both means are taken over time, not over samples: ngspice crowds sub-picosecond steps around
+    a switching edge, and a plain sample mean there reads the glitch instead of the level.
+    """
+    before = (time >= at - 1.0 / f0) & (time <= at)
+    if before.sum() < 2:
+        raise ValueError(f"fewer than two samples in the period before {at:g} s")
+    return time_mean(time, value, at - 1.0 / f0, at) - time_mean(time, value, time[-1] - window, time[-1])
+
+
+def time_mean(time, value, start, end):
+    """Mean of a piecewise-linear record from start to end, weighted by time."""
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    level = np.interp(grid, time, value)
+    return float(np.trapezoid(level, grid) / (end - start))
 
 
 def main(argv=None):

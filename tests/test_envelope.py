@@ -81,6 +81,22 @@ def test_gate_error_has_known_size_and_sign(tmp_path, capsys, offset_mv):
     assert float(printed["vcas_error_mv"]) == pytest.approx(-3 * offset_mv, rel=0.01)
 
 
+def test_gate_error_ignores_a_glitch_in_dense_steps():
+    # 10 ps steps, and 0.5 ps steps over the 20 ps after the edge, where the node spikes by 200 mV.
+    at = 95e-9
+    coarse = np.arange(0, 300e-9, 10e-12)
+    dense = np.arange(at - 20e-12, at, 0.5e-12)
+    time = np.unique(np.concatenate((coarse, dense)))
+    value = np.where(time < at - 50e-12, GATE_FINAL + 4e-3, GATE_FINAL)
+    value = np.where((time >= at - 20e-12) & (time < at), GATE_FINAL + 0.2, value)
+    # 20 ps of +200 mV in a 410 ps period adds about 9.8 mV to the 4 mV step's 3.5 mV
+    expected = (4e-3 * (1 / F0 - 50e-12) + 0.2 * 20e-12) * F0
+    assert envelope.error_at(time, value, at, F0) == pytest.approx(expected, rel=0.02)
+    for sign in (1, -1):
+        flipped = GATE_FINAL + sign * (value - GATE_FINAL)
+        assert envelope.error_at(time, flipped, at, F0) == pytest.approx(sign * expected, rel=0.02)
+
+
 def test_gate_error_needs_samples_near_the_edge():
     time = np.linspace(0, 600e-9, 61)
     with pytest.raises(ValueError):
