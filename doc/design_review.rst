@@ -173,12 +173,23 @@ doc/crossings.md.
      - Clean clone of 8b8722f: 20.5 minutes on 8 cores, 102.6 CPU-minutes; the longest run is
        compression at ss_cold (17 minutes, extracted). One extracted wake run took 5.7 minutes at
        tt in ``make corners``.
-   * - R20, R22
-     - Model input shunt; model fault inside the model's structure.
-     - Model
-     - Left for the model.
-     - The model row and its fault.
-     - Not built; both stand in signoff/pending.
+   * - R20
+     - Model input shunt.
+     - Breaks model
+     - cg, a capacitance from the model's gate node to vss, fitted with the rest of the input
+       network from the block runs' admittance matrix.
+     - Row model at every corner.
+     - ``signoff sim`` of the model bench on 9e41030, extracted: av_error_db 0.12 to 0.20 dB, cg 144
+       to 146 fF.
+   * - R22
+     - A model fault inside the model's own parameters cannot fail the model row.
+     - Breaks the model fault
+     - The fault ties Cex's bottom plate to d (tests/faults/cex_to_drain.patch, schematic and
+       layout). The model has no path from d back to its input, so it cannot follow. A Ccas typed
+       ten times too small was tried first and moved the model with the transistors (0.05 dB).
+     - The third [[fault]] entry, on spec:model.
+     - By hand at tt, extracted: the transistors' Av fell to 13.51 dB and the model's rose to
+       17.98 dB, an error of 4.47 dB.
    * - R21
      - Block benches stay schematic after the switch.
      - Labelling
@@ -298,3 +309,63 @@ Each fix was then run as named.
        0.006 dB; four nets held only by capacitance kept up to 0.19 V from the step.
      - signoff's note on the noise bench at ss_cold, which takes that fallback.
      - Open as a note: the noise figure at ss_cold comes from the fallback's operating point.
+
+Review of the drawn cell before the model
+-----------------------------------------
+
+Before the model was built, a third helper with no part in the layout compared the extracted cell
+with the schematic at all five corners (ac, sparams and noise), read the wiring capacitance of g, s,
+d, x and vcas, the placement of M1r, and the wake-up waveforms at tt and ss_cold, in runs of its
+own on commit 63022f8. The extracted and schematic figures agreed where they should: DC figures
+within 0.1 %, S12 2.5 dB lower on the extracted cell, 0.14 fF from d to g, and vcas 28 dB below d at
+2.44 GHz. Its four findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - The replica bench feeds a fixed 125 uA, while the bias gives 60.4 uA at ss_cold and 216 uA
+       at ff_hot. At 60.4 uA the gate switch reads 1218 ohm (not 583 ohm) and g takes 35.4 ns to
+       come within 5 mV. In the extracted macro at ss_cold g is within 5 mV 41.3 ns after en and
+       fast falls at 60.6 ns, a margin of 1.47 where the plan asks for two.
+     - Risks replica_tg and wake
+     - None in the circuit. A bias leaf driving the replica bench found a zero-current operating
+       point at ss_cold with vdd 1.2 V, and a fixed 60 uA put the ratio at ff_hot at 37, so the
+       bench keeps its stand-in. The wake bench runs the real bias on the extracted cell at every
+       corner, and a 1 dB envelope error needs about 40 mV at g, against 3 mV when fast falls.
+     - Row wake and gate_error_mv of the wake bench, extracted, at every corner.
+     - Open. The margin of two is not met at ss_cold (1.47 extracted, 1.24 schematic). A wider
+       gate switch (32 um) did not help (40.1 ns); a longer pulse at ss would.
+   * - F2
+     - ``error_at`` in ledrx/envelope.py took a plain mean of the samples within a period of the
+       fast edge, where ngspice takes 0.5 ps steps. At ss_cold it printed gate_error_mv -6.33 mV on
+       the extracted cell, where the time-weighted level before the edge is -2.14 mV, and +1.33 mV
+       on the schematic.
+     - Wrong figure
+     - Both means are now taken over time, and over the period that ends at the edge.
+     - tests/test_envelope.py: a record with 0.5 ps steps and a 200 mV spike at the edge, in both
+       signs.
+     - Fixed in 9e41030. The gate errors in doc/crossings.md came from the old code.
+   * - F3
+     - ``--schematic`` runs a detuned input. Cex was cut for 42 fF of drawn g-s wiring that the
+       schematic lacks, so schematic S11 is -14.7 dB at tt and -10.85 dB at ff_hot, against -25.5
+       and -15.6 dB extracted, and schematic Av is 0.3 to 0.6 dB lower.
+     - Labelling
+     - The README says that RF figures from ``--schematic`` lack that wiring.
+     - README.
+     - Open: the passive crossings in doc/crossings.md were run on the schematic and were not rerun
+       on the extracted cell.
+   * - F4
+     - The one-shot is 10 to 12 % longer on the extracted cell (47.71 against 43.18 ns at tt, 60.64
+       against 54.02 ns at ss_cold), and row pd_pulse judged only the leaf schematic.
+     - Margin on pd_pulse
+     - Row pd_pulse_macro on wake.fast_width_ns (25 to 90 ns), which runs on the extracted cell.
+     - Row pd_pulse_macro at every corner.
+     - See the CI run named in the README.

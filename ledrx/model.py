@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from .noise_figure import noise_figure_db, read as read_noise
+from .spice import load_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "ledrx_ic.va"
@@ -203,8 +204,8 @@ def fit_enable(time, en, drain_a, supply_a, vdd):
     """Delay and ring-up of the enable state from a transient with an en edge and no tone.
 
     The delay runs from en crossing vdd/2 to the end of the boost, where the current drawn beside
-    the drain falls through halfway from its boosted level to its final one. The ring-up is the
-    drain current's 10-90 % rise time over 2.2.
+    the drain falls through halfway from its boosted level to its final one. The tone comes up as
+    the boost ends, so the ring-up is that fall's 10-90 % time over 2.2, and no less than 0.1 ns.
     """
     time, en, drain_a, supply_a = (np.asarray(x, float) for x in (time, en, drain_a, supply_a))
     if not (len(time) == len(en) == len(drain_a) == len(supply_a)) or len(time) < 10:
@@ -218,18 +219,21 @@ def fit_enable(time, en, drain_a, supply_a, vdd):
     drain_final = np.mean(drain_a[tail])
     if drain_final <= 0:
         raise FitError("the enable record ends with no drain current")
-    ten, ninety = (first_above(time, drain_a, level * drain_final) for level in (0.1, 0.9))
+    after = time >= first_above(time, drain_a, 0.9 * drain_final)
     aux = supply_a - drain_a
     final = np.mean(aux[tail])
-    after = time >= ninety
     boosted = np.percentile(aux[after], 90)
     if boosted < 2 * final:
         raise FitError("the enable record shows no boost after the drain current has risen")
-    middle = final + 0.5 * (boosted - final)
-    falls = np.nonzero(after[1:] & (aux[:-1] >= middle) & (aux[1:] < middle))[0]
-    if len(falls) == 0 or time[falls[-1]] > time[-1] - 10e-9:
-        raise FitError("the boost does not end in the enable record")
-    return crossing(time, aux, middle, falls[-1]) - start, (ninety - ten) / 2.2
+
+    def fall(fraction):
+        level = final + fraction * (boosted - final)
+        falls = np.nonzero(after[1:] & (aux[:-1] >= level) & (aux[1:] < level))[0]
+        if len(falls) == 0 or time[falls[-1]] > time[-1] - 10e-9:
+            raise FitError("the boost does not end in the enable record")
+        return crossing(time, aux, level, falls[-1])
+
+    return fall(0.5) - start, max((fall(0.1) - fall(0.9)) / 2.2, 0.1e-9)
 
 
 def crossing(time, value, level, index):
@@ -248,17 +252,11 @@ def first_above(time, value, level):
 # RECORDS
 
 def load_sweep(path, columns):
-    """A wrdata table: columns pairs of (scale, value) or triples for complex vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"no record at {path}")
+    """A wrdata table: pairs of (scale, value) columns, or triples for complex vectors."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as failure:
-        raise FitError(f"{path} is garbled: {failure}") from failure
-    if data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise FitError(f"{path} needs {columns} finite columns")
-    return data
+        return load_columns(path, "record", columns)
+    except (FileNotFoundError, ValueError) as failure:
+        raise FitError(str(failure)) from failure
 
 
 def read_admittance(folder):

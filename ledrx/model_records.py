@@ -27,16 +27,23 @@ wrdata wake.txt v(en) v(mg)
 """
 
 
-def signoff_sim(config, benches, corners, cores, out):
-    """Run benches through signoff sim; returns figures by (bench, corner) and fails on any gap."""
-    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
-               "--samples", "0", "-j", str(cores), "--out", str(out)]
-    done = run_logged(command, Path(out).with_suffix(".log"))
-    results = sim_results(done.text, benches)
+def signoff_sim(config, benches, corners, cores, out, reuse=False):
+    """Run benches through signoff sim, or read the log of an earlier run; figures by (bench, corner)."""
+    log = Path(out).with_suffix(".log")
+    if reuse:
+        if not log.is_file():
+            raise RuntimeError(f"no earlier run at {log}")
+        text, code = log.read_text(), 0
+    else:
+        command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
+                   "--samples", "0", "-j", str(cores), "--out", str(out)]
+        done = run_logged(command, log)
+        text, code = done.text, done.returncode
+    results = sim_results(text, benches)
     missing = [f"{bench} at {corner}" for bench in benches for corner in corners
                if not isinstance(results.get((bench, corner)), dict)]
-    if done.returncode != 0 or missing:
-        raise RuntimeError(f"signoff sim failed ({', '.join(missing) or 'exit ' + str(done.returncode)})")
+    if code != 0 or missing:
+        raise RuntimeError(f"signoff sim failed ({', '.join(missing) or 'exit ' + str(code)})")
     return results
 
 
@@ -90,9 +97,10 @@ def model_runs(fit_folder, folder, config):
     return p1db, wake_figures(folder / "wake.txt", ("en", "out"))
 
 
-def record(config, corners, cores, out):
-    fits = signoff_sim(config, ["model"], corners, cores, out / "fit")
-    transistors = signoff_sim(config, ["compression", "wake"], corners, cores, out / "transistors")
+def record(config, corners, cores, out, reuse=False):
+    out = out.resolve()
+    fits = signoff_sim(config, ["model"], corners, cores, out / "fit", reuse)
+    transistors = signoff_sim(config, ["compression", "wake"], corners, cores, out / "transistors", reuse)
     records = {"corners": {}}
     for corner in corners:
         fitted = fits[("model", corner)]
@@ -152,10 +160,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build/model")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--doc", default="doc/model.md")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the signoff runs already in --out, and rerun only the model")
     args = parser.parse_args(argv)
     try:
         _, corners = configuration(args.config)
-        records = record(args.config, corners, args.cores, Path(args.out))
+        records = record(args.config, corners, args.cores, Path(args.out), args.reuse)
     except (RuntimeError, ValueError, OSError, KeyError, model.FitError) as failure:
         print(f"model_records: {failure}", file=sys.stderr)
         return 1

@@ -107,18 +107,20 @@ def test_saturation_sweep_must_rise_and_fall_the_right_way():
 
 
 def enable_record(delay, boost=1.4e-3):
+    """en at 10 ns, drain current from 14 to 18 ns, and a boost that falls over 4 ns, centred on the delay."""
     time = np.arange(0, 150e-9, 0.2e-9)
     en = np.where(time > 10e-9, 1.2, 0.0)
     drain = 4e-3 * np.clip((time - 14e-9) / 4e-9, 0, 1)
-    aux = np.where(time > 11e-9, 0.33e-3, 0.0) + np.where((time > 11e-9) & (time < 10.1e-9 + delay), boost, 0)
-    return time, en, drain, drain + aux
+    end = 10.1e-9 + delay
+    boosted = np.where(time > 11e-9, boost * np.clip((end + 2e-9 - time) / 4e-9, 0, 1), 0.0)
+    return time, en, drain, drain + np.where(time > 11e-9, 0.33e-3, 0.0) + boosted
 
 
 def test_enable_delay_and_rise():
     for delay in (30e-9, 60e-9):
         found, rise = model.fit_enable(*enable_record(delay), 1.2)
         assert found == pytest.approx(delay, abs=0.3e-9)
-        assert rise == pytest.approx(3.2e-9 / 2.2, rel=0.1)
+        assert rise == pytest.approx(3.2e-9 / 2.2, rel=0.05)
 
 
 def test_enable_without_boost_fails():

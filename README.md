@@ -62,7 +62,17 @@ The block benches run on the leaves' schematics and hold rows of the project's o
 | One-shot pulse | 25 to 90 ns | 43.0 ns | 34.0 / 53.9 ns | ff_cold / ss_hot | pd |
 | rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | 1.00 | every corner | rppd_noise |
 
-The Verilog-A model, its agreement row, the datasheet and the model's fault are not built yet; signoff/pending lists them.
+## Model
+
+model/ledrx_ic.va is a behavioural model of ledrx_ic in Verilog-A, compiled by OpenVAF and run by ngspice in the same benches as the transistors, with the lumped coils and the fixture unchanged. It is continuous-time only. Its equations are:
+
+- Input: Cb from rfin to the gate node g, a shunt cg from g to vss (Cgd1 times the Miller factor, junctions and wire), Rb from g to s, the gate resistance rg to the inner gate gi, Ct from gi to s, and cs from s to vss.
+- Gain: M1's current I_dq + I_sat tanh((gm v(gi, s) + gmb v(vss, s)) / I_sat) from x to s, the cascode node's capacitance cx, and the cascode passing x's current on to d with gm, all scaled by the enable state. I_sat sets the compression.
+- Drain: cd and gd from d to vdd, the drain node's capacitance and the tank's own loss. The coil stays outside.
+- Noise: 4kT gamma gm of M1's channel, and the thermal noise of rg, Rb and gd.
+- Enable: a node that runs to 2 with a time constant tdelay / ln 2 once en is high, so it passes 1 after tdelay, and a lag of trise behind the smooth step that crossing makes.
+
+The model bench (`python3 -m ledrx.model`, bench model in signoff/ledrx.toml) fits the parameters at each corner from block runs of the extracted cell: the admittance matrix of rfin, s and d from 2.2 to 2.68 GHz and at 1 MHz for the input network, gm, gmb, cx, cd and gd; the drain noise into a short at 2.44 GHz for gamma; a sweep of the source under the drain coil's loss for I_dq and I_sat (the odd part of the current); and an enable transient with no tone for tdelay, the en edge to the end of the boost, and trise. It then runs the ac and noise benches on the transistors and on the model and prints av_error_db, which the model row holds to 0.5 dB, and both noise figures. `make model` runs that bench at every corner, runs the compression and wake benches on the transistors and on the fitted model, and writes doc/model.md. `make linearity` runs the two-tone and blocker tests with the model and writes doc/linearity.md.
 
 ## Use
 
@@ -77,13 +87,16 @@ make picture    # redraw doc/ledrx_ic.png from the layout
 make corners    # every bench at the five corners, as one table (CORES=N cores a bench)
 make mc         # 200 mismatch samples of ac, sparams and headroom at tt (CORES=N)
 make crossings  # the block, ac, wake and headroom benches at the crossings; writes doc/crossings.md
+make model      # fit the model at every corner, compare its P1dB and wake-up with the transistors'; writes doc/model.md
+make linearity  # two-tone IIP3 and blocker desensitisation with the model at every corner; writes doc/linearity.md
+make datasheet  # doc/datasheet.md and its plots, from the last sign-off run and the records above
 ```
 
-`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc` and `make crossings` run outside CI. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic.
+`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc` and `make crossings` run outside CI. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic. RF figures from `--schematic` lack the drawn wiring at g (42 fF to s, 52 fF to vss) that Cex was trimmed for, so the schematic's input match sits high in frequency (S11 -14.7 dB at tt against -25.5 dB extracted).
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, KLayout (the layout scripts and the kit's DRC and LVS decks), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool installed on the machine. `signoff run` judges each configuration in signoff/ against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. signoff/ledrx.toml signs the macro's rows off with ledrx_ic extracted; signoff/ledrx_ic.toml checks the drawn cell (DRC, LVS, extraction and its av row). Each holds one planted fault, a patch in tests/faults/ that `signoff run` applies to a copy: a drain coil typed in picohenries, which row av must catch, and a missing strap to Ccas in the layout script, which LVS must catch.
+The project needs ngspice 45, OpenVAF (the model), the IHP SG13G2 kit under PDK_ROOT, KLayout (the layout scripts and the kit's DRC and LVS decks), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool installed on the machine. `signoff run` judges each configuration in signoff/ against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. signoff/ledrx.toml signs the macro's rows off with ledrx_ic extracted; signoff/ledrx_ic.toml checks the drawn cell (DRC, LVS, extraction and its av row). Each holds one planted fault, a patch in tests/faults/ that `signoff run` applies to a copy: a drain coil typed in picohenries, which row av must catch, and a missing strap to Ccas in the layout script, which LVS must catch.
 
 ## Layout of the repository
 
@@ -94,5 +107,6 @@ The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, KLayout (the la
 | benches/ | ngspice decks, with the parts outside the macro in benches/fixture.spice |
 | ledrx/ | Device tables, sizing, S-parameters, noise figure, envelope, compression, stress, and the corner, crossing and mismatch runners |
 | tests/ | pytest of the measurement code, with its inputs in tests/cases/, and the planted faults in tests/faults/ |
+| model/ | The Verilog-A model of ledrx_ic |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | The design review, the log of design failures, the mismatch and crossing runs, and the picture of the drawn cell |

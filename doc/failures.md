@@ -44,3 +44,10 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **The operating point still failed at ss_cold in some runs of the extracted cell.** With rshunt in every deck, 2 of 30 mismatch samples of the ac bench at ss_cold (samples 23 and 25) and then the nominal sparams run at ss_cold gave no value: Newton, gmin stepping, source stepping and ngspice's transient operating point all failed, and the last one stopped on a time step too small. Which run failed moved with any small change: without KLU samples 23 and 25 converged but sample 29 ran past 600 s; nodesets on the enable logic (en, pd, pdb, fast, fastb, vcas) made all 30 samples converge but the nominal ac and sparams runs at ss_cold fail; rshunt=1e9 converged but moved av_db by 0.06 dB. In a copy of the failing nominal ac run, replacing xr1 (the bias reference's rppd) by an ideal resistor let plain Newton converge in 1 s, and a transient of our own from 0 V, with the supplies ramped over 1 us by PWL sources, reached the same operating point as Newton (g within 1 uV), so the circuit has one operating point there and the failure is in ngspice's path to it from an all-off start. ngspice's last resort, the transient operating point, switches the supplies on at once and takes 100 ns steps. The decks now set `optran 1 1 1 1n 3u 1u`, which keeps Newton, gmin and source stepping first and makes the last resort a transient to 3 us in 1 ns steps. Its last argument asks for a 1 us supply ramp, but the design review of the drawn cell showed with an RC probe that ngspice 45 switches the sources on at once all the same; in a copy of the ac run at ss_cold forced onto that transient, every net with a DC path matched Newton within 0.1 uV and av_db moved by 0.006 dB, while four nets held only by capacitance kept up to 0.19 V from the step. With it the ac bench gave all 30 mismatch samples at ss_cold (signoff sim, extracted) and the nominal sparams run at ss_cold gave S11 -12.44 dB. `make corners` then found the noise bench at ss_cold, which runs the default solver, failing the same way: the transient itself crawled under the trapezoidal rule (a copy ran over 10 minutes without ending) and stopped on a time step too small. With method=gear, which acts only on that transient in the small-signal decks, a copy of the run found each operating point through it in about 4.5 minutes, and the noise deck no longer runs a separate `op` before `.noise`; `signoff sim` then gave NF 1.53 dB at ss_cold in 4.1 minutes.
 - **The extracted input match sat low in frequency.** The drawn wiring adds 42 fF from g to s and 52 fF from g to vss, so with Cex at 92 fF the extracted S11 minimum lay at 2.41 GHz at tt and 2.30 GHz at ss_cold, where the band's worst S11 was -12.4 dB. Sweeping Cex in copies of the extracted sparams runs put the tt minimum at 2.43 GHz for 7.4 um, 2.44 GHz for 7.2 um and 2.45 GHz for 7.0 um squares. Cex is now a 7.2 um square (78 fF), which gives a band worst of -25.6 dB at tt, -13.8 dB at ss_cold and -15.6 dB at ff_hot in those copies; a 6.8 um square would balance ss_cold and ff_hot at -14.7 dB but centres tt at 2.46 GHz.
 - **`.ci/run` exited with 2 after every check had run.** The line that prints the CPU time named an awk array `system`, which is a built-in function in the machine's awk, so awk stopped on a syntax error and `set -e` ended the script. The arrays are now `user_time` and `system_time`; the clean-clone run of 2013600 had taken 107.6 CPU-minutes. The next clean-clone run then printed 0.0 minutes, because `times` in a pipe runs in a subshell that has no children. It now writes to a file first.
+
+## Model
+
+- **The first small-signal fit missed the block runs by 5.4 %.** With only gm from the inner gate to s, the fit could not hold both Y31 and Y32: driving s gave 37.0 mS at d where driving rfin gave 29.3 mS, because the source also moves M1's bulk, and the drain current lagged by 7.6 degrees where the fit gave 3.8 degrees, because part of M1's current charges x instead of reaching d. A transit-time lag on gm alone left 5.0 %. The model now has gmb on v(vss, s) and the cascode node x with its capacitance, passed on to d by M2 at gm, and the fit misses the record by 0.6 to 1.0 % (rms, relative) at the five corners.
+- **The enable fit read a delay of 1.1 ns at tt.** The supply current spikes to 2.8 mA when en rises, above the 1.4 mA of the boost, so the fall after the largest value was the spike's. The boost level is now the 90th percentile of the current beside the drain after the drain current has risen, and the delay ends where that current last falls through halfway to its final value (47.95 ns at tt).
+- **The block deck lost its quiescent current.** A vector made after `op` was gone once the `ac` runs had made their own plots, so `alter` of the load's supply failed. The source sweep now runs straight after `op`, before the admittance runs.
+- **A Ccas ten times too small did not fail the model row.** With vcas no longer an AC ground, the transistors' Av went from 17.23 to 17.39 dB at tt and the refitted model followed within 0.05 dB, because the fit absorbs the change into cx and gm. The model fault now ties Cex's bottom plate to d, which the model's structure cannot represent (4.47 dB at tt).
