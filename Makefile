@@ -45,6 +45,10 @@ crossings:
 model:
 	$(PYTHON) -m ledrx.model_records --config $(CONFIG) --out build/model --cores $(CORES)
 
+# DATASHEET_OPTIONS points the generator at other inputs, such as --run FOLDER ...
+datasheet:
+	$(PYTHON) -m ledrx.datasheet $(DATASHEET_OPTIONS)
+
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py
 	$(PYTHON) layout/ledrx_ic.py

@@ -43,6 +43,7 @@ echo "m1_vds_v = $&m1_vds_v"
 ac lin 241 1.6e9 4.0e9
 let av = db(v(mg)/0.5)
 meas ac av_db find av at=2.44e9
+wrdata ac.txt av
 let peak = vecmax(av)
 let top = av ge (peak - 1e-6)
 let f_peak_ghz = vecmax(top*real(frequency))/1e9

@@ -31,6 +31,13 @@ def fundamental(time, value, f0, end, periods=MEASURE_PERIODS):
     return 2 * abs(phasor)
 
 
+def step_gains(time, value, f0, power_dbm, dwell):
+    """Gain in dB at each step, taken over the last periods before the step ends."""
+    ends = dwell * (np.arange(len(power_dbm)) + 1) - 0.5 / f0
+    output = np.array([fundamental(time, value, f0, end) for end in ends])
+    return 20 * np.log10(output / (open_circuit_amplitude(power_dbm) / 2))
+
+
 def input_p1db(power_dbm, gain_db):
     """Input power where the gain first falls 1 dB below the small-signal gain (lowest power)."""
     power_dbm = np.asarray(power_dbm, dtype=float)
@@ -62,9 +69,7 @@ def main(argv=None):
     try:
         time, signal = read(args.data, ("out",))
         power = args.start_dbm + args.step_db * np.arange(args.steps)
-        ends = args.dwell * (np.arange(args.steps) + 1) - 0.5 / args.f0
-        output = np.array([fundamental(time, signal["out"], args.f0, end) for end in ends])
-        gain = 20 * np.log10(output / (open_circuit_amplitude(power) / 2))
+        gain = step_gains(time, signal["out"], args.f0, power, args.dwell)
         p1db = input_p1db(power, gain)
     except (FileNotFoundError, ValueError) as failure:
         print(f"compression: {failure}", file=sys.stderr)
