@@ -170,6 +170,8 @@ def main(argv=None):
         print(f"model_records: {failure}", file=sys.stderr)
         return 1
     records["run"] = f"`make model` on commit {commit()}"
+    if args.reuse:
+        records["run"] += ", which took the signoff runs that an earlier `make model` left in " + args.out
     Path(args.out, "records.json").write_text(json.dumps(records, indent=1) + "\n")
     Path(args.doc).write_text(markdown(records))
     print(markdown(records))
