@@ -72,16 +72,21 @@ def read_toml(path):
         raise DatasheetError(f"{path} is not readable TOML: {failure}") from failure
 
 
-def read_config(path, root):
-    """The configuration with its included files, lists of tables added up as signoff does."""
+def read_tables(path, root):
+    """Lists of tables from a file and its includes, added up as signoff does, included ones first."""
+    data = read_toml(path)
+    include = data.get("include", [])
     merged = {"corner": [], "bench": [], "spec": []}
-    pending = [Path(path)]
-    while pending:
-        data = read_toml(pending.pop(0))
-        include = data.get("include", [])
-        pending += [Path(root) / name for name in ([include] if isinstance(include, str) else include)]
-        for key in merged:
-            merged[key] += data.get(key, [])
+    for name in [include] if isinstance(include, str) else include:
+        for table, entries in read_tables(Path(root) / name, root).items():
+            merged[table] += entries
+    for table in merged:
+        merged[table] += data.get(table, [])
+    return merged
+
+
+def read_config(path, root):
+    merged = read_tables(Path(path), root)
     corners = {corner["name"]: corner for corner in merged["corner"]}
     benches = {bench["name"]: bench for bench in merged["bench"]}
     specs = {spec["name"]: spec for spec in merged["spec"]}
@@ -106,6 +111,8 @@ def limit_text(spec):
         text = f"≤ {high:g}"
     else:
         text = ""
+    if spec.get("corners"):
+        text += " at " + ", ".join(spec["corners"])
     return text + " (stretch)" * bool(spec.get("stretch"))
 
 
@@ -390,6 +397,8 @@ def read_mismatch(path, corners, specs):
     samples = [value for value in values if value.sample is not None and specs[value.row].get("figure") == "ac.av_db"]
     if len(samples) < 2:
         raise DatasheetError(f"{path} holds fewer than two mismatch samples of ac.av_db")
+    if any(value.corner != "tt" for value in samples):
+        raise DatasheetError(f"{path} holds mismatch samples of ac.av_db at corners other than tt")
     rows = {value.row for value in samples}
     netlist = row_netlist(path.parent, specs[samples[0].row], samples)
     return samples, netlist, rows
@@ -689,7 +698,7 @@ def build(args):
             DESIGN, "", "## Pins", "", "| Pin | Type | Function |", "|---|---|---|"]
     text += [f"| {pin} | {kind} | {words} |" for pin, kind, words in PINS]
     text += ["", "## Electrical characteristics", "",
-             "Every figure below was simulated by signoff from signoff/ledrx.toml. Min and max are taken over "
+             f"Every figure below was simulated by signoff from {args.config}. Min and max are taken over "
              "every value that the run gave the row, and typ is the value at tt (1.2 V, 27 C). "
              f"The file was generated at commit {revision} from the runs in the first table.", "",
              "| Run | Made by | Verdict |", "|---|---|---|"]

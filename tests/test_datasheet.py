@@ -129,6 +129,15 @@ def test_table_takes_the_netlist_from_the_runs_cells(written):
     assert rows["Input reflection, worst from 2.40 to 2.48 GHz"][8] == "extracted ledrx_ic"
 
 
+@pytest.mark.parametrize("spec, text", [
+    ({"min": 9, "max": 11}, "9 to 11"),
+    ({"max": 10, "corners": ["tt"]}, "≤ 10 at tt"),
+    ({"min": -22, "stretch": True, "corners": ["tt"]}, "≥ -22 at tt (stretch)"),
+])
+def test_limit_text(spec, text):
+    assert datasheet.limit_text(spec) == text
+
+
 def test_schematic_run_is_called_schematic(tmp_path):
     folder = run_folder(tmp_path / "bias" / "tt", "bias", "* The cells of bench bias\n")
     assert datasheet.netlist_of(folder) == "schematic"
@@ -179,6 +188,14 @@ def test_garbled_line_fails(tmp_path, capsys, line, words):
     assert datasheet.main(arguments(tmp_path, run, lay_out_mc(tmp_path / "mc"))) == 1
     error = capsys.readouterr().err
     assert "line 4" in error and words in error
+
+
+def test_mismatch_samples_away_from_tt_fail(tmp_path, capsys):
+    mc = lay_out_mc(tmp_path / "mc")
+    mc.write_text(mc.read_text().replace("tt sample 2", "ss_hot sample 2"))
+    run = lay_out_run(tmp_path / "run")
+    assert datasheet.main(arguments(tmp_path, run, mc)) == 1
+    assert "corners other than tt" in capsys.readouterr().err
 
 
 def test_wrong_header_fails(tmp_path):
@@ -233,3 +250,25 @@ def test_make_datasheet_runs_the_module():
     done = subprocess.run(["make", "--no-print-directory", "-n", "datasheet"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout.split()[1:3] == ["-m", "ledrx.datasheet"]
+
+
+# SIGN-OFF REPORT
+
+def test_report_gives_verdict_and_status(tmp_path):
+    run = lay_out_run(tmp_path / "run")
+    report = {"verdict": "OPEN", "checks": {"spec": {"items": [{"name": "av", "status": "pass"},
+                                                               {"name": "s11", "status": "fail"}]}}}
+    (run / "report.json").write_text(json.dumps(report))
+    assert datasheet.main(arguments(tmp_path, run, lay_out_mc(tmp_path / "mc"))) == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    rows = table_rows(text)
+    assert rows["Voltage gain at 2.44 GHz, available source voltage to mixer gate"][9] == "pass"
+    assert rows["Input reflection, worst from 2.40 to 2.48 GHz"][9] == "fail"
+    assert f"| `{run}` | signoff run | OPEN |" in text
+
+
+def test_garbled_report_fails(tmp_path, capsys):
+    run = lay_out_run(tmp_path / "run")
+    (run / "report.json").write_text('{"verdict": "PASS", "checks": ')
+    assert datasheet.main(arguments(tmp_path, run, lay_out_mc(tmp_path / "mc"))) == 1
+    assert "report.json is not readable JSON" in capsys.readouterr().err
