@@ -49,6 +49,10 @@ model:
 datasheet:
 	$(PYTHON) -m ledrx.datasheet $(DATASHEET_OPTIONS)
 
+# Outside CI, with the fits of make model
+linearity:
+	$(PYTHON) -m ledrx.linearity --config $(CONFIG) --fit build/model/fit/spec/model --out build/model/linearity --cores $(CORES)
+
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py
 	$(PYTHON) layout/ledrx_ic.py
