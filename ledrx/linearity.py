@@ -30,7 +30,8 @@ DESENSE_DB = 1.0
 
 # TIME AXIS
 # At 20 ps ngspice's error control varied the step and the model's products moved by 2.5 dB, so
-# the step is held at MAX_STEP and every record is checked for it.
+# every run that gives a figure must hold the step at MAX_STEP. Strong blockers make ngspice cut
+# the step, and those sweep points are only recorded.
 MAX_STEP = 5e-12
 SETTLE = 0.5e-6
 SHORTEST_WINDOW = 100e-9
@@ -95,18 +96,16 @@ def steady_fraction(time, start, step=MAX_STEP):
 
 
 def measure(path, frequencies, window, stop, step=MAX_STEP):
-    """Levels in dBV over the last window of a record, checked against the window before it.
+    """Levels in dBV over the last window of a record, and the share of its steps that are the full step.
 
-    The earlier window starts SETTLE / 2 sooner, so a tone still moving after the settling time shows
-    as drift.
+    The levels are checked against a window that starts SETTLE / 2 sooner, so a tone still moving
+    after the settling time shows as drift.
     """
     time, signal = read(path, ("out",))
     start = stop - window
     if not np.isclose(time[-1], stop, rtol=1e-6):
         raise ValueError(f"{path} ends at {time[-1]:g} s, not at {stop:g} s")
     fraction = steady_fraction(time, start - SETTLE / 2, step)
-    if fraction < STEADY_FRACTION:
-        raise ValueError(f"{path}: only {100 * fraction:.1f}% of the steps are {step:g} s")
     late = 20 * np.log10(np.maximum(levels(time, signal["out"], frequencies, start, window), 1e-30))
     early = 20 * np.log10(np.maximum(levels(time, signal["out"], frequencies, start - SETTLE / 2, window), 1e-30))
     drift = np.abs(late - early)
@@ -114,7 +113,14 @@ def measure(path, frequencies, window, stop, step=MAX_STEP):
         worst = int(np.argmax(drift))
         raise ValueError(f"{path}: the tone at {frequencies[worst] / 1e9:.4f} GHz moved {drift[worst]:.2f} dB "
                          "between windows, so it has not settled")
-    return late
+    return {"levels": late, "steady": fraction}
+
+
+def held(reading, name):
+    """The levels of a run whose figure needs the full step throughout."""
+    if reading["steady"] < STEADY_FRACTION:
+        raise ValueError(f"{name}: only {100 * reading['steady']:.1f}% of the steps are the full step")
+    return reading["levels"]
 
 
 # FIGURES
@@ -158,11 +164,8 @@ def gain_db(level_dbv, source_dbm):
     return level_dbv - 20 * np.log10(open_circuit_amplitude(source_dbm) / 2)
 
 
-def desense_point(blocker_dbm, gains_db, reference_db):
-    """Blocker power where the wanted tone's gain first lies DESENSE_DB below reference_db.
-
-    The drop is interpolated against the blocker's power in mW, against which a small drop is linear.
-    """
+def desense_bracket(blocker_dbm, gains_db, reference_db):
+    """Index of the first blocker that takes DESENSE_DB or more from the gain, after one that does not."""
     blocker_dbm = np.asarray(blocker_dbm, float)
     gains_db = np.asarray(gains_db, float)
     if blocker_dbm.shape != gains_db.shape or len(blocker_dbm) < 3:
@@ -178,6 +181,17 @@ def desense_point(blocker_dbm, gains_db, reference_db):
     index = beyond[0]
     if index == 0:
         raise ValueError(f"the weakest blocker, {blocker_dbm[0]:g} dBm, already takes {drop[0]:.2f} dB")
+    return index
+
+
+def desense_point(blocker_dbm, gains_db, reference_db):
+    """Blocker power where the wanted tone's gain first lies DESENSE_DB below reference_db.
+
+    The drop is interpolated against the blocker's power in mW, against which a small drop is linear.
+    """
+    blocker_dbm = np.asarray(blocker_dbm, float)
+    index = desense_bracket(blocker_dbm, gains_db, reference_db)
+    drop = reference_db - np.asarray(gains_db, float)
     milliwatt = 10 ** (blocker_dbm[index - 1:index + 1] / 10)
     fraction = (DESENSE_DB - drop[index - 1]) / (drop[index] - drop[index - 1])
     return float(10 * np.log10(milliwatt[0] + fraction * (milliwatt[1] - milliwatt[0])))
@@ -311,18 +325,24 @@ def run_all(jobs, folder, init, cores):
 
 def figures(read, offsets=OFFSETS_MHZ):
     """IIP3 and the desensitisation sweeps from the levels each job read."""
-    two_tone = np.array([read[f"two_tone_{-dbm:g}"] for dbm in TWO_TONE_DBM])
+    two_tone = np.array([held(read[f"two_tone_{-dbm:g}"], f"two_tone_{-dbm:g}") for dbm in TWO_TONE_DBM])
     fundamental = (two_tone[:, 0] + two_tone[:, 1]) / 2
     products = intercept(TWO_TONE_DBM, fundamental, two_tone[:, 2], two_tone[:, 3])
-    reference = float(gain_db(read["wanted_alone"][0], WANTED_DBM))
+    reference = float(gain_db(held(read["wanted_alone"], "wanted_alone")[0], WANTED_DBM))
     result = {"iip3_dbm": round(products["iip3_dbm"], 3), "desense": {}, "b1db_dbm": {},
               "detail": {"two_tone_dbm": list(TWO_TONE_DBM), "levels_dbv": two_tone.round(4).tolist(),
                          "slopes": [round(products[f"{side}_slope"], 3) for side in ("lower", "upper")],
-                         "worst": products["worst"], "gain_db": round(reference, 3)}}
+                         "worst": products["worst"], "gain_db": round(reference, 3), "step_cut": {}}}
     for offset in offsets:
-        gains = [float(gain_db(read[f"blocker_{offset}mhz_{dbm:+g}"][0], WANTED_DBM)) for dbm in BLOCKER_DBM]
+        names = [f"blocker_{offset}mhz_{dbm:+g}" for dbm in BLOCKER_DBM]
+        gains = [float(gain_db(read[name]["levels"][0], WANTED_DBM)) for name in names]
+        index = desense_bracket(BLOCKER_DBM, gains, reference)
+        for name in names[index - 1:index + 1]:
+            held(read[name], name)
         result["desense"][str(offset)] = {"blocker_dbm": list(BLOCKER_DBM), "gain_db": [round(g, 4) for g in gains]}
         result["b1db_dbm"][str(offset)] = round(desense_point(BLOCKER_DBM, gains, reference), 3)
+        result["detail"]["step_cut"][str(offset)] = [dbm for dbm, name in zip(BLOCKER_DBM, names)
+                                                     if read[name]["steady"] < STEADY_FRACTION]
     return result
 
 
@@ -332,11 +352,11 @@ def known_answer(folder, init, cores):
     read = run_all(jobs, folder, init, cores)
     for job in jobs:
         exact = 20 * np.log10(known_levels(job.tones, job.read))
-        error = np.max(np.abs(read[job.name] - exact))
+        error = np.max(np.abs(held(read[job.name], job.name) - exact))
         if error > KNOWN_LEVEL_DB:
             raise LinearityError(f"the known chain's {job.name} was read {error:.3f} dB off its exact levels")
-    exact = figures({job.name: 20 * np.log10(known_levels(job.tones, job.read)) for job in jobs},
-                    offsets=OFFSETS_MHZ[:1])
+    exact = figures({job.name: {"levels": 20 * np.log10(known_levels(job.tones, job.read)), "steady": 1.0}
+                     for job in jobs}, offsets=OFFSETS_MHZ[:1])
     found = figures(read, offsets=OFFSETS_MHZ[:1])
     offset = str(OFFSETS_MHZ[0])
     iip3_error = abs(found["iip3_dbm"] - exact["iip3_dbm"])
@@ -397,7 +417,7 @@ def transistor_check(fit, netlist, folder, init, model_read):
             f"one point ({job.stop * 1e6:g} us) would take about {full / 60:.0f} min")
     if full > BUDGET_S:
         return f"{cost}, beyond the {BUDGET_S / 60:g} min budget. The transistor run was not made."
-    levels_db = job.run(folder, init)
+    levels_db = held(job.run(folder, init), "the transistor run")
     single = {}
     for name, read in (("transistors", levels_db), ("model", model_read)):
         fundamental = (read[0] + read[1]) / 2
@@ -452,7 +472,7 @@ def record(args):
             return macro_deck(fit / "header.spice", "", include, tones, stop)
         read = run_all(two_tone_jobs(make_deck) + desense_jobs(make_deck), folder, init, args.cores)
         results[corner] = figures(read)
-        results[corner]["detail"]["model_read"] = read[f"two_tone_{-CHECK_DBM:g}"].tolist()
+        results[corner]["detail"]["model_read"] = read[f"two_tone_{-CHECK_DBM:g}"]["levels"].tolist()
         print(f"{corner}: iip3_dbm = {results[corner]['iip3_dbm']:.2f}, b1db_dbm = {results[corner]['b1db_dbm']}")
 
     if "tt" not in results:
@@ -460,6 +480,15 @@ def record(args):
     model_read = np.array(results["tt"]["detail"]["model_read"])
     check = transistor_check(inputs["tt"][0], netlist, out / "transistors", init, model_read)
     return results, known, check
+
+
+def step_note(details):
+    cut = [f"{offset} MHz at {corner} ({', '.join(f'{dbm:g}' for dbm in powers)} dBm)"
+           for corner, detail in details.items() for offset, powers in detail["step_cut"].items() if powers]
+    if not cut:
+        return "Every sweep point held the full step."
+    return (f"ngspice cut the step in more than {100 - 100 * STEADY_FRACTION:g}% of the steps for these blockers, "
+            "whose gains are recorded without the step check: " + "; ".join(cut) + ".")
 
 
 def markdown(records, known, details):
@@ -503,9 +532,11 @@ def markdown(records, known, details):
         "in mW.", "",
         f"Every run settles for {SETTLE * 1e6:g} us and is read over the following window, a whole number of periods "
         "of every tone in it (1 us for the two tones and the 3 MHz blocker, 200 ns at 5 MHz, 100 ns at 10 MHz and "
-        f"alone). The step is held at {MAX_STEP * 1e12:g} ps. We saw the step vary under ngspice's error control "
-        "at 20 ps, and the model's products moved by 2.5 dB, so every run fails unless "
-        f"{100 * STEADY_FRACTION:g}% of its steps are the full step. Every tone must also read within "
+        f"alone). The step is held at {MAX_STEP * 1e12:g} ps. At 20 ps ngspice's error control varied the step "
+        "and the model's products at tt moved by 2.5 dB, so a run that gives a figure fails unless "
+        f"{100 * STEADY_FRACTION:g}% of its steps are the full step. These are the two-tone runs, the wanted tone "
+        "alone, and the two blocker powers on either side of the 1 dB point. Stronger blockers make ngspice cut "
+        "the step, and those points are only recorded in the sweep below. Every tone must also read within "
         f"{DRIFT_DB:g} dB over a window that starts {SETTLE / 2 * 1e6:g} us earlier.", "",
         "## Known answer", "",
         "The same sources, time step and windows drive a chain of known response first: a 50 ohm source into a "
@@ -518,6 +549,7 @@ def markdown(records, known, details):
         "",
         "## Results", "", *table, "",
         "Gain of the wanted tone at v(mg) (dB) against the blocker, model:", "", *sweep, "",
+        step_note(details), "",
         "## Transistor check", "", records["transistor_check"], "",
     ]
     return "\n".join(lines)

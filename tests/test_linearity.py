@@ -37,7 +37,7 @@ def measured_two_tone(tmp_path, lower_iip3=IIP3_DBM, upper_iip3=IIP3_DBM):
         tones = [(frequency, amplitude, 0.3 * number + index)
                  for number, (frequency, amplitude) in enumerate(zip(TWO_TONE, amplitudes))]
         path = write_record(tmp_path / f"two_tone_{index}.txt", tones, stop)
-        read.append(linearity.measure(path, TWO_TONE, window, stop))
+        read.append(linearity.held(linearity.measure(path, TWO_TONE, window, stop), path.name))
     read = np.array(read)
     return linearity.intercept(linearity.TWO_TONE_DBM, (read[:, 0] + read[:, 1]) / 2, read[:, 2], read[:, 3])
 
@@ -159,10 +159,39 @@ def test_short_record_fails(tmp_path):
         linearity.measure(path, [linearity.WANTED], 100e-9, 0.6e-6)
 
 
-def test_record_on_a_coarse_step_fails(tmp_path):
+def test_record_on_a_coarse_step_gives_no_figure(tmp_path):
     path = write_record(tmp_path / "record.txt", [(linearity.WANTED, 0.1, 0)], 0.6e-6, step=10e-12)
-    with pytest.raises(ValueError, match="of the steps are"):
-        linearity.measure(path, [linearity.WANTED], 100e-9, 0.6e-6)
+    reading = linearity.measure(path, [linearity.WANTED], 100e-9, 0.6e-6)
+    assert reading["steady"] == 0
+    with pytest.raises(ValueError, match="only 0.0% of the steps"):
+        linearity.held(reading, "coarse")
+
+
+def held_reading(gain, steady=1.0):
+    level = gain + 20 * np.log10(linearity.open_circuit_amplitude(linearity.WANTED_DBM) / 2)
+    return {"levels": np.array([level]), "steady": steady}
+
+
+def desense_readings(cut_from_dbm):
+    """Readings of a known fall at 3 MHz, with the step cut from a blocker power up."""
+    read = {"wanted_alone": held_reading(17.0)}
+    for dbm, gain in zip(linearity.BLOCKER_DBM, falling_gains(linearity.BLOCKER_DBM)):
+        read[f"blocker_3mhz_{dbm:+g}"] = held_reading(gain, 0.5 if dbm >= cut_from_dbm else 1.0)
+    for dbm in linearity.TWO_TONE_DBM:
+        levels = [GAIN_DB + dbm, GAIN_DB + dbm, GAIN_DB + 3 * dbm - 2 * IIP3_DBM, GAIN_DB + 3 * dbm - 2 * IIP3_DBM]
+        read[f"two_tone_{-dbm:g}"] = {"levels": np.array(levels), "steady": 1.0}
+    return read
+
+
+def test_a_cut_step_beyond_the_one_db_point_is_only_recorded():
+    result = linearity.figures(desense_readings(-8.0), offsets=(3,))
+    assert result["iip3_dbm"] == pytest.approx(IIP3_DBM, abs=1e-3)
+    assert result["detail"]["step_cut"]["3"] == [-8.0, -6.0, -4.0, -2.0, 0.0]
+
+
+def test_a_cut_step_at_the_one_db_point_fails():
+    with pytest.raises(ValueError, match="blocker_3mhz_-12: only 50.0%"):
+        linearity.figures(desense_readings(-12.0), offsets=(3,))
 
 
 def test_unsettled_record_fails(tmp_path):
@@ -230,7 +259,7 @@ def test_known_chain_reads_right_in_ngspice(tmp_path):
     (init / ".spiceinit").write_text("set num_threads=1\n")
     job = linearity.Job("two_tone", [(linearity.WANTED, -25.0), (linearity.SECOND, -25.0)], TWO_TONE,
                         linearity.known_deck)
-    read = job.run(tmp_path, init)
+    read = linearity.held(job.run(tmp_path, init), job.name)
     exact = 20 * np.log10(linearity.known_levels(job.tones, TWO_TONE))
     assert np.max(np.abs(read - exact)) < linearity.KNOWN_LEVEL_DB
 
