@@ -94,7 +94,7 @@ make linearity  # two-tone IIP3 and blocker desensitisation with the model at ev
 make datasheet  # doc/datasheet.md and its plots, from the last sign-off run and the records above
 ```
 
-`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc` and `make crossings` run outside CI. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic. RF figures from `--schematic` lack the drawn wiring at g (42 fF to s, 52 fF to vss) that Cex was trimmed for, so the schematic's input match sits high in frequency (S11 -14.7 dB at tt against -25.5 dB extracted).
+`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc`, `make crossings`, `make model`, `make linearity` and `make datasheet` run outside CI; `make linearity` takes the fits that `make model` leaves in build/model, and `make datasheet` reads build/signoff/ledrx, build/mc and build/model. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic. RF figures from `--schematic` lack the drawn wiring at g (42 fF to s, 52 fF to vss) that Cex was trimmed for, so the schematic's input match sits high in frequency (S11 -14.7 dB at tt against -25.5 dB extracted).
 
 ## Tools
 
