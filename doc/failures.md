@@ -51,3 +51,5 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **The enable fit read a delay of 1.1 ns at tt.** The supply current spikes to 2.8 mA when en rises, above the 1.4 mA of the boost, so the fall after the largest value was the spike's. The boost level is now the 90th percentile of the current beside the drain after the drain current has risen, and the delay ends where that current last falls through halfway to its final value (47.95 ns at tt).
 - **The block deck lost its quiescent current.** A vector made after `op` was gone once the `ac` runs had made their own plots, so `alter` of the load's supply failed. The source sweep now runs straight after `op`, before the admittance runs.
 - **A Ccas ten times too small did not fail the model row.** With vcas no longer an AC ground, the transistors' Av went from 17.23 to 17.39 dB at tt and the refitted model followed within 0.05 dB, because the fit absorbs the change into cx and gm. The model fault now ties Cex's bottom plate to d, which the model's structure cannot represent (4.47 dB at tt).
+- **The two-tone products moved by 2.5 dB with the time step.** At a 20 ps step ngspice's error control varied the step, and the model's third-order products at tt moved by 2.5 dB. `make linearity` now holds the step at 5 ps and fails a run that gives a figure unless 99 % of its steps are the full step; a known third-order chain run through the same sources and windows reads its IP3 within 0.02 dB.
+- **The datasheet first took every macro row for a schematic figure.** signoff's values.csv marks a row "schematic" when any cell that its bench holds has no layout, and the kit's enable buffer in the fixture has none, so every macro row read "schematic" although ledrx_ic was extracted. The datasheet now reads the netlist of each run from its cells.spice.
