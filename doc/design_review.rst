@@ -369,3 +369,87 @@ within 0.1 %, S12 2.5 dB lower on the extracted cell, 0.14 fF from d to g, and v
      - Row pd_pulse_macro on wake.fast_width_ns (25 to 90 ns), which runs on the extracted cell.
      - Row pd_pulse_macro at every corner.
      - See the CI run named in the README.
+
+Review of the model
+-------------------
+
+A fourth helper, new to the work, tried to break the Verilog-A model and its fit on commit aafe535,
+with the fits of ``make model`` and runs of its own: the sparams, ac, noise, wake and compression
+benches on the model and on the extracted cell, twelve scattered starts of the fit, and a second
+enable edge. Mu1, the Av error over the band (0.10 to 0.23 dB) and the absence of events were found
+sound. Its eight findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - MR1
+     - The model has no path from d back to its input. Its S12 is zero and K infinite, and its
+       worst S11 in band is off by -0.89 to +4.35 dB (optimistic by 0.89 dB at ss_cold). The
+       records' own Y matrices with Y13 and Y23 set to zero give the same shift.
+     - Model accuracy
+     - None. A fitted reverse capacitance would let the model follow the planted fault (Cex on d);
+       S11, K and delta are signed off on the transistors only.
+     - The sparams rows on the extracted cell.
+     - Open, stated in the README's model section.
+   * - MR2
+     - The fit accepted an unphysical minimum. One of twelve starts at tt reached rg 1.6 uohm, cs
+       2.5e-5 fF and rb 10.1 kOhm with a misfit of 0.0479, under the limit of 0.05, and row model
+       still passed (0.344 dB).
+     - Risks model
+     - A bounded fit (rg at least 0.5 ohm, cs at least 10 fF, rb within 20 % of its 1 MHz
+       estimate, the rest within a factor of 30 of the hand guess), a misfit limit of 0.03, and a
+       fit that ends on a bound fails.
+     - tests/test_model.py: a record with vanishing rg and cs fails on its bounds.
+     - Fixed. The five corners' fits are unchanged (within 2e-6), with misfits of 0.0058 to 0.0100.
+   * - MR3
+     - The enable state stayed on for tdelay after en fell, so the tone took 39.6 ns to fall 3 dB
+       (transistors 1.4 ns), and a second edge 60 ns later woke in 17.2 ns (transistors 48.1 ns).
+       The model also gives no gain while fast is high, where the transistors give 14.4 dB at tt.
+     - Model accuracy
+     - The ramp now empties within tclear (0.3 ns) while en is low, so each edge starts from zero.
+       No gain level while fast is high was added.
+     - tests/test_model.py: en up, down and up, with the state at half 40 ns after each rising
+       edge and the current gone within 1.5 ns of the fall.
+     - Fixed for the second edge. The boost level is open.
+   * - MR4
+     - The tanh current is odd only, so it runs negative (idq - I_sat is -4.65 mA at tt) and has
+       no even order. At -10 dBm HD2 is -27.1 dBc on the transistors and -43.6 dBc on the model.
+     - Model accuracy
+     - None. The linearity records rest on the odd part alone and say they come from the model.
+     - doc/linearity.md; no transistor two-tone run (about 72 minutes a point).
+     - Open.
+   * - MR5
+     - With en low the model gives no gain at all, where the transistors give -33.1 dB at tt.
+     - Model accuracy
+     - None.
+     - None.
+     - Open.
+   * - MR6
+     - rg tracks 1/gm (rg gm 0.21 to 0.24) and falls with temperature, so it is the channel's
+       input resistance rather than the gate's. Its thermal noise puts the model's NF 0.04 to
+       0.08 dB above the transistors'.
+     - Model accuracy
+     - None.
+     - The model bench prints both noise figures.
+     - Open.
+   * - MR7
+     - The model fault failed the row through a collapsed fit (rg 36 uohm, cs 5.3 fF).
+     - Fault hygiene
+     - As MR2. With the bounds the faulted record fits at rg 10.8 ohm and cs 71 fF with a misfit of
+       0.0125, and the model still gives 17.75 dB against the transistors' 13.51 dB at tt.
+     - The model fault in ``signoff run``.
+     - Fixed; see the CI run named in the README.
+   * - MR8
+     - trise sits on its 0.1 ns floor at three corners, because the enable record has no tone and
+       a 0.2 ns step.
+     - Hygiene
+     - None.
+     - None.
+     - Open. The model's wake-up is within 0.4 to 2.4 ns of the transistors' (doc/model.md).

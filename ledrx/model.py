@@ -20,6 +20,7 @@ F0 = 2.44e9
 BAND = np.linspace(2.2e9, 2.68e9, 7)
 LOW = 1e6
 SWEEP = 0.3                                     # source sweep, each way, in V
+MISFIT = 0.03                                   # rms relative misfit of a fit that is accepted
 
 # ports and inner nodes of the small-signal network
 RFIN, S, D, G, GI, X = range(6)
@@ -131,13 +132,35 @@ def fit_small_signal(band, measured, low):
         errors += [difference.real, difference.imag]
         return np.array(errors)
 
-    result = least_squares(residual, np.log([guess[name] for name in SMALL_SIGNAL]),
-                           method="lm", xtol=1e-12, ftol=1e-12, max_nfev=20000)
+    # Bounds keep the fit off unphysical minima: a gate resistance of micro-ohms with no source
+    # capacitance fitted a record within 5 % from a start three times off the guess.
+    lower, upper = bounds(guess)
+    start = np.clip(np.log([guess[name] for name in SMALL_SIGNAL]), lower + 1e-6, upper - 1e-6)
+    result = least_squares(residual, start, bounds=(lower, upper), method="trf",
+                           xtol=1e-12, ftol=1e-12, max_nfev=20000)
     params = dict(zip(SMALL_SIGNAL, np.exp(result.x)))
     misfit = float(np.sqrt(np.mean(result.fun ** 2)))
-    if not result.success or misfit > 0.05:
+    if not result.success or misfit > MISFIT:
         raise FitError(f"the small-signal fit missed the record by {misfit:.3f} (rms, relative)")
+    pinned = [name for name, value, low, high in zip(SMALL_SIGNAL, result.x, lower, upper)
+              if min(value - low, high - value) < 1e-4]
+    if pinned:
+        raise FitError(f"the small-signal fit ends on the bound of {', '.join(pinned)}")
     return params, misfit
+
+
+def bounds(guess):
+    """Logarithmic bounds of the small-signal fit around the hand estimates."""
+    floor = {"rg": 0.5, "cs": 10e-15}
+    lower, upper = [], []
+    for name in SMALL_SIGNAL:
+        if name == "rb":
+            low, high = 0.8 * guess[name], 1.2 * guess[name]
+        else:
+            low, high = max(guess[name] / 30, floor.get(name, 0)), guess[name] * 30
+        lower.append(np.log(low))
+        upper.append(np.log(high))
+    return np.array(lower), np.array(upper)
 
 
 def first_guess(band, measured, low):
@@ -275,7 +298,7 @@ def read_admittance(folder):
     return measured, -(low[0, 1] + 1j * low[0, 2])
 
 
-def fit_all(folder, temp_c, vdd, load_ohm):
+def fit_all(folder, temp_c, vdd):
     """Every parameter of the model from the block records in folder."""
     folder = Path(folder)
     measured, low = read_admittance(folder)
@@ -542,7 +565,7 @@ def bench(corner):
     simulate(block_deck(corner["header"], corner["netlist"], load_ohm), folder, "block", init)
     simulate(enable_deck(corner["header"], corner["netlist"], stdcell, ROOT / "benches" / "fixture.spice"),
              folder, "enable", init)
-    params, misfit = fit_all(folder, corner["temp"], corner["vdd"], load_ohm)
+    params, misfit = fit_all(folder, corner["temp"], corner["vdd"])
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     (folder / "macro_transistors.spice").write_text(coils_only(macro))

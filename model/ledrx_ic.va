@@ -34,15 +34,17 @@ module ledrx_ic_va(vdd, vss, en, rfin, s, d);
     parameter real tdelay = 40e-9 from (0:inf);     // en edge to the end of the fast pulse
     parameter real trise = 2e-9 from (0:inf);
     parameter real width = 0.02 from (0:1);         // sharpness of the delay's threshold
+    parameter real tclear = 0.3e-9 from (0:inf);    // ramp's discharge with en low
 
     real ven, tau, gain, drive;
 
     analog begin
         // ENABLE STATE
         // ramp runs to 2 with tau, so it passes 1 after tdelay; e follows the step that crossing makes.
+        // With en low ramp empties within tclear, so every rising edge starts from zero.
         ven = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / 0.02));
         tau = tdelay / ln(2);
-        I(ramp) <+ V(ramp) - 2 * ven;
+        I(ramp) <+ (1 + (1 - ven) * (tau / tclear - 1)) * (V(ramp) - 2 * ven);
         I(ramp) <+ ddt(tau * V(ramp));
         I(e) <+ V(e) - 0.5 * (1 + tanh((V(ramp) - 1) / width));
         I(e) <+ ddt(trise * V(e));

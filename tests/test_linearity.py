@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ledrx import linearity
+from ledrx import linearity, model
 
 ROOT = Path(__file__).resolve().parents[1]
 TWO_TONE = [linearity.WANTED, linearity.SECOND, *linearity.PRODUCTS]
@@ -262,6 +262,25 @@ def test_known_chain_reads_right_in_ngspice(tmp_path):
     read = linearity.held(job.run(tmp_path, init), job.name)
     exact = 20 * np.log10(linearity.known_levels(job.tones, TWO_TONE))
     assert np.max(np.abs(read - exact)) < linearity.KNOWN_LEVEL_DB
+
+
+def test_failed_simulation_raises(tmp_path):
+    init = tmp_path / "spice"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    job = linearity.Job("broken", [(linearity.WANTED, -25.0)], [linearity.WANTED],
+                        lambda tones, stop: linearity.known_deck(tones, stop).replace("rin in 0", "rin in"))
+    with pytest.raises(model.FitError, match="ngspice failed"):
+        job.run(tmp_path, init)
+
+
+def test_failure_in_a_run_exits_non_zero(tmp_path, monkeypatch, capsys):
+    def fail(args):
+        raise model.FitError("ngspice failed in run.sp: timestep too small")
+    monkeypatch.setattr(linearity, "record", fail)
+    assert linearity.main(["--json", str(tmp_path / "linearity.json"), "--doc", str(tmp_path / "linearity.md")]) == 1
+    assert "timestep too small" in capsys.readouterr().err
+    assert not (tmp_path / "linearity.json").exists()
 
 
 # TRANSISTOR CHECK

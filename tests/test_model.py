@@ -169,3 +169,39 @@ wrdata y3.txt i(vrfin) i(vs) i(vd)
         data = np.loadtxt(tmp_path / f"y{port + 1}.txt", ndmin=2)[0]
         measured = -(data[1::3] + 1j * data[2::3])
         assert np.allclose(measured, expected[:, port], rtol=1e-3, atol=1e-7), port
+
+
+def test_enable_state_restarts_at_every_edge(tmp_path):
+    # en high at 10 ns, low at 110 ns, high again at 140 ns; the drain current follows e.
+    osdi = model.compile_model(tmp_path)
+    (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}'\n")
+    params = dict(KNOWN, gamma=1.0, idq=4e-3, isat=8e-3, iaux=0.0, tdelay=40e-9, trise=0.5e-9)
+    deck = f"""model enable
+vdd vdd 0 1.2
+ven en 0 pwl(0 0 10n 0 10.1n 1.2 110n 1.2 110.1n 0 140n 0 140.1n 1.2)
+{model.model_cell(params)}
+xcell vdd 0 en 0 0 d ledrx_ic
+vd d vdd 0
+.control
+tran 0.05n 220n 0 0.05n
+wrdata enable.txt i(vd)
+.endc
+.end
+"""
+    (tmp_path / "run.sp").write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = np.loadtxt(tmp_path / "enable.txt")
+    time, current = data[:, 0], -data[:, 1] / 4e-3
+    rises = time[1:][(current[:-1] < 0.5) & (current[1:] >= 0.5)]
+    falls = time[1:][(current[:-1] >= 0.5) & (current[1:] < 0.5)]
+    assert rises == pytest.approx([50.05e-9, 180.05e-9], abs=1e-9)
+    assert falls == pytest.approx([110.1e-9], abs=1.5e-9)
+
+
+def test_fit_stays_off_a_vanishing_gate_resistance(tmp_path):
+    # A record with micro-ohms of gate resistance and no source capacitance drives the fit onto its bounds.
+    write_record(tmp_path, dict(KNOWN, rg=1.6e-6, cs=2.5e-20))
+    with pytest.raises(model.FitError, match="bound of rg, cs"):
+        model.fit_small_signal(model.BAND, *model.read_admittance(tmp_path))

@@ -74,7 +74,7 @@ model/ledrx_ic.va is a behavioural model of ledrx_ic in Verilog-A, compiled by O
 - Noise: 4kT gamma gm of M1's channel, and the thermal noise of rg, Rb and gd.
 - Enable: a node that runs to 2 with a time constant tdelay / ln 2 once en is high, so it passes 1 after tdelay, and a lag of trise behind the smooth step that crossing makes.
 
-The model bench (`python3 -m ledrx.model`, bench model in signoff/ledrx.toml) fits the parameters at each corner from block runs of the extracted cell: the admittance matrix of rfin, s and d from 2.2 to 2.68 GHz and at 1 MHz for the input network, gm, gmb, cx, cd and gd; the drain noise into a short at 2.44 GHz for gamma; a sweep of the source under the drain coil's loss for I_dq and I_sat (the odd part of the current); and an enable transient with no tone for tdelay, the en edge to the end of the boost, and trise. It then runs the ac and noise benches on the transistors and on the model and prints av_error_db, which the model row holds to 0.5 dB, and both noise figures. `make model` runs that bench at every corner, runs the compression and wake benches on the transistors and on the fitted model, and writes doc/model.md. `make linearity` runs the two-tone and blocker tests with the model and writes doc/linearity.md.
+The model bench (`python3 -m ledrx.model`, bench model in signoff/ledrx.toml) fits the parameters at each corner from block runs of the extracted cell: the admittance matrix of rfin, s and d from 2.2 to 2.68 GHz and at 1 MHz for the input network, gm, gmb, cx, cd and gd; the drain noise into a short at 2.44 GHz for gamma; a sweep of the source under the drain coil's loss for I_dq and I_sat (the odd part of the current); and an enable transient with no tone for tdelay, the en edge to the end of the boost, and trise. It then runs the ac and noise benches on the transistors and on the model and prints av_error_db, which the model row holds to 0.5 dB, and both noise figures. The model has no path from d back to its input, so its S11 is off by up to 4.4 dB and its K is infinite; its tanh current is odd only and can run negative; and it gives no gain with en low or while fast is high. S11, K, delta and the wake-up are signed off on the transistors only (doc/design_review.rst, review of the model). `make model` runs that bench at every corner, runs the compression and wake benches on the transistors and on the fitted model, and writes doc/model.md. `make linearity` runs the two-tone and blocker tests with the model and writes doc/linearity.md.
 
 ## Use
 
