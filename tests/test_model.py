@@ -133,10 +133,18 @@ def test_tank_load_of_the_macro_coil():
     assert model.tank_load(model.ROOT / "circuits" / "ledrx.spice") == pytest.approx(464.46, abs=0.05)
 
 
+def run_model_deck(folder, deck):
+    """Compile the model into folder and run deck there with ngspice."""
+    osdi = model.compile_model(folder)
+    (folder / ".spiceinit").write_text(f"osdi '{osdi}'\n")
+    (folder / "run.sp").write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
 def test_compiled_model_matches_its_equations(tmp_path):
     # The Verilog-A model, run by ngspice, against the network the fit uses.
-    osdi = model.compile_model(tmp_path)
-    (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}'\n")
     params = dict(KNOWN, gamma=1.0, idq=4e-3, isat=8e-3, iaux=0.3e-3, tdelay=40e-9, trise=2e-9)
     deck = f"""model admittance
 vdd vdd 0 1.2
@@ -160,10 +168,7 @@ wrdata y3.txt i(vrfin) i(vs) i(vd)
 .endc
 .end
 """
-    (tmp_path / "run.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    run_model_deck(tmp_path, deck)
     expected = model.port_admittance(params, model.F0)
     for port in range(3):
         data = np.loadtxt(tmp_path / f"y{port + 1}.txt", ndmin=2)[0]
@@ -173,8 +178,6 @@ wrdata y3.txt i(vrfin) i(vs) i(vd)
 
 def test_enable_state_restarts_at_every_edge(tmp_path):
     # en high at 10 ns, low at 110 ns, high again at 140 ns; the drain current follows e.
-    osdi = model.compile_model(tmp_path)
-    (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}'\n")
     params = dict(KNOWN, gamma=1.0, idq=4e-3, isat=8e-3, iaux=0.0, tdelay=40e-9, trise=0.5e-9)
     deck = f"""model enable
 vdd vdd 0 1.2
@@ -188,10 +191,7 @@ wrdata enable.txt i(vd)
 .endc
 .end
 """
-    (tmp_path / "run.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    run_model_deck(tmp_path, deck)
     data = np.loadtxt(tmp_path / "enable.txt")
     time, current = data[:, 0], -data[:, 1] / 4e-3
     rises = time[1:][(current[:-1] < 0.5) & (current[1:] >= 0.5)]
