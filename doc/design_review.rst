@@ -170,17 +170,17 @@ doc/crossings.md.
      - Wake cut to 300 ns, KLU in the transient decks, long transients listed first; .ci/run prints
        its CPU time.
      - .ci/run.
-     - Clean clone of 8b8722f: 20.5 minutes on 8 cores, 102.6 CPU-minutes; the longest run is
-       compression at ss_cold (17 minutes, extracted). One extracted wake run took 5.7 minutes at
-       tt in ``make corners``.
+     - Clean clone of 8452d5e, with the model bench and its fault: 25.7 minutes on 8 cores, 130.9
+       CPU-minutes; the longest run is compression at ss_cold (extracted). The clean clone of
+       8b8722f, before the model, took 20.5 minutes and 102.6 CPU-minutes.
    * - R20
      - Model input shunt.
      - Breaks model
      - cg, a capacitance from the model's gate node to vss, fitted with the rest of the input
        network from the block runs' admittance matrix.
      - Row model at every corner.
-     - ``signoff sim`` of the model bench on 9e41030, extracted: av_error_db 0.12 to 0.20 dB, cg 144
-       to 146 fF.
+     - Clean clone of 8452d5e: row model met at all five corners, 0.12 to 0.198 dB, with cg 144
+       to 146 fF (``make model``).
    * - R22
      - A model fault inside the model's own parameters cannot fail the model row.
      - Breaks the model fault
@@ -189,7 +189,7 @@ doc/crossings.md.
        ten times too small was tried first and moved the model with the transistors (0.05 dB).
      - The third [[fault]] entry, on spec:model.
      - By hand at tt, extracted: the transistors' Av fell to 13.51 dB and the model's rose to
-       17.98 dB, an error of 4.47 dB.
+       17.98 dB, an error of 4.47 dB. Clean clone of 8452d5e: the fault was caught.
    * - R21
      - Block benches stay schematic after the switch.
      - Labelling
@@ -340,7 +340,8 @@ within 0.1 %, S12 2.5 dB lower on the extracted cell, 0.14 fF from d to g, and v
        point at ss_cold with vdd 1.2 V, and a fixed 60 uA put the ratio at ff_hot at 37, so the
        bench keeps its stand-in. The wake bench runs the real bias on the extracted cell at every
        corner, and a 1 dB envelope error needs about 40 mV at g, against 3 mV when fast falls.
-     - Row wake and gate_error_mv of the wake bench, extracted, at every corner.
+     - Row wake and gate_error_mv of the wake bench, extracted, at every corner (-2.61 to -5.15 mV
+       in ``make model`` on 9e41030, with the corrected error_at).
      - Open. The margin of two is not met at ss_cold (1.47 extracted, 1.24 schematic). A wider
        gate switch (32 um) did not help (40.1 ns); a longer pulse at ss would.
    * - F2
@@ -368,7 +369,7 @@ within 0.1 %, S12 2.5 dB lower on the extracted cell, 0.14 fF from d to g, and v
      - Margin on pd_pulse
      - Row pd_pulse_macro on wake.fast_width_ns (25 to 90 ns), which runs on the extracted cell.
      - Row pd_pulse_macro at every corner.
-     - See the CI run named in the README.
+     - Clean clone of 8452d5e: 37.58 (ff_cold) to 60.64 ns (ss_cold), extracted.
 
 Review of the model
 -------------------
@@ -445,7 +446,7 @@ sound. Its eight findings follow.
      - As MR2. With the bounds the faulted record fits at rg 10.8 ohm and cs 71 fF with a misfit of
        0.0125, and the model still gives 17.75 dB against the transistors' 13.51 dB at tt.
      - The model fault in ``signoff run``.
-     - Fixed; see the CI run named in the README.
+     - Fixed. Clean clone of 8452d5e: the fault was caught with the bounded fit.
    * - MR8
      - trise sits on its 0.1 ns floor at three corners, because the enable record has no tone and
        a 0.2 ns step.

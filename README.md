@@ -49,9 +49,7 @@ Every figure below comes from `signoff run signoff/ledrx.toml` on commit eca0741
 | Input P1dB, stretch | at least -22 dBm at tt | -8.83 dBm | -11.16 dBm | ss_hot | compression | extracted |
 | Model's Av error | at most 0.5 dB | 0.198 dB | 0.198 dB | tt | model | model against extracted |
 
-CI_PARAGRAPH
-
-signoff notes that the noise bench's operating point at ss_cold comes from ngspice's transient fallback; a copy of the ac run there gave the same operating point by Newton and by the ramp (g within 1 uV). The power and power-down current rows are judged where the specification states them (tt, and ff_hot at 85 C). The worst power, 9.14 mW at ff_hot, comes from `make corners` on commit 4982e10, whose figures for every row equal those above.
+`.ci/run` on a clean clone of commit 8452d5e exited 0 in 25.7 minutes on 8 cores and 130.9 CPU-minutes, with 185 tests passed. It ended SIGNOFF PASS for ledrx, with every row above met at the same figures and all three faults caught (the drain coil by row av, the missing Ccas strap by LVS, and Cex tied to d by row model), and SIGNOFF PASS for ledrx_ic (zero DRC errors, LVS match). The spec check of ledrx took 1224 s, and compression at ss_cold remains the longest single run. The power and power-down current rows are judged where the specification states them (tt, and ff_hot at 85 C). The worst power, 9.14 mW at ff_hot, comes from `make corners` on commit 4982e10, whose figures for every row equal those above.
 
 The block benches run on the leaves' schematics and hold rows of the project's own, in the same run:
 
@@ -74,7 +72,7 @@ model/ledrx_ic.va is a behavioural model of ledrx_ic in Verilog-A, compiled by O
 - Noise: 4kT gamma gm of M1's channel, and the thermal noise of rg, Rb and gd.
 - Enable: a node that runs to 2 with a time constant tdelay / ln 2 once en is high, so it passes 1 after tdelay, and a lag of trise behind the smooth step that crossing makes.
 
-The model bench (`python3 -m ledrx.model`, bench model in signoff/ledrx.toml) fits the parameters at each corner from block runs of the extracted cell: the admittance matrix of rfin, s and d from 2.2 to 2.68 GHz and at 1 MHz for the input network, gm, gmb, cx, cd and gd; the drain noise into a short at 2.44 GHz for gamma; a sweep of the source under the drain coil's loss for I_dq and I_sat (the odd part of the current); and an enable transient with no tone for tdelay, the en edge to the end of the boost, and trise. It then runs the ac and noise benches on the transistors and on the model and prints av_error_db, which the model row holds to 0.5 dB, and both noise figures. The model has no path from d back to its input, so its S11 is off by up to 4.4 dB and its K is infinite; its tanh current is odd only and can run negative; and it gives no gain with en low or while fast is high. S11, K, delta and the wake-up are signed off on the transistors only (doc/design_review.rst, review of the model). `make model` runs that bench at every corner, runs the compression and wake benches on the transistors and on the fitted model, and writes doc/model.md. `make linearity` runs the two-tone and blocker tests with the model and writes doc/linearity.md.
+The model bench (`python3 -m ledrx.model`, bench model in signoff/ledrx.toml) fits the parameters at each corner from block runs of the extracted cell: the admittance matrix of rfin, s and d from 2.2 to 2.68 GHz and at 1 MHz for the input network, gm, gmb, cx, cd and gd; the drain noise into a short at 2.44 GHz for gamma; a sweep of the source under the drain coil's loss for I_dq and I_sat (the odd part of the current); and an enable transient with no tone for tdelay, the en edge to the end of the boost, and trise. It then runs the ac and noise benches on the transistors and on the model and prints av_error_db, which the model row holds to 0.5 dB, and both noise figures. The model has no path from d back to its input, so its S11 is off by up to 4.4 dB and its K is infinite; its tanh current is odd only and can run negative; and it gives no gain with en low or while fast is high. S11, K, delta and the wake-up are signed off on the transistors only (doc/design_review.rst, review of the model). `make model` runs that bench at every corner, runs the compression and wake benches on the transistors and on the fitted model, and writes doc/model.md; the record there took the transistors' compression and wake runs from `make model` on commit 9e41030, whose circuit and benches are unchanged since. `make linearity` runs the two-tone and blocker tests with the model and writes doc/linearity.md.
 
 ## Use
 
