@@ -53,3 +53,5 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **A Ccas ten times too small did not fail the model row.** With vcas no longer an AC ground, the transistors' Av went from 17.23 to 17.39 dB at tt and the refitted model followed within 0.05 dB, because the fit absorbs the change into cx and gm. The model fault now ties Cex's bottom plate to d, which the model's structure cannot represent (4.47 dB at tt).
 - **The two-tone products moved by 2.5 dB with the time step.** At a 20 ps step ngspice's error control varied the step, and the model's third-order products at tt moved by 2.5 dB. `make linearity` now holds the step at 5 ps and fails a run that gives a figure unless 99 % of its steps are the full step; a known third-order chain run through the same sources and windows reads its IP3 within 0.02 dB.
 - **The datasheet first took every macro row for a schematic figure.** signoff's values.csv marks a row "schematic" when any cell that its bench holds has no layout, and the kit's enable buffer in the fixture has none, so every macro row read "schematic" although ledrx_ic was extracted. The datasheet now reads the netlist of each run from its cells.spice.
+- **The model's own runs of `make model` found no include files.** `make model` passes the relative folder build/model, and ngspice runs inside each run folder, so the header, the model's macro and the compiled model were not found from there. The records module now resolves its output folder to an absolute path before it writes any deck.
+- **The replica bench could not take its current from the bias leaf.** To judge the gate switch at the corner's own current (60 uA at ss_cold, not the stand-in's 125 uA), the bias leaf was made to drive the replica bench. At ss_cold with vdd 1.2 V its operating point came out with no current (ratio 1.33, tg_ohm 0.53 ohm), and a fixed 60 uA stand-in put the ratio at 37 at ff_hot. The bench keeps its 125 uA stand-in, and the gate switch in its real operating point is covered by the wake bench on the extracted cell (review F1).
