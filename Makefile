@@ -1,7 +1,7 @@
 PYTHON ?= python3
 F0 ?= 2.44e9
 CONFIG := signoff/ledrx.toml
-MACRO_BENCHES := ac sparams noise wake supply startup compression stress
+MACRO_BENCHES := ac sparams noise heavy wake supply startup compression stress
 BLOCK_BENCHES := bias replica pd rppd_noise headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -18,12 +18,12 @@ build/tables/nmos_tt.npz: ledrx/tables.py ledrx/spice.py
 size: build/tables/nmos_tt.npz
 	$(PYTHON) -m ledrx.size --f0 $(F0)
 
-typ:
+typ: layout
 	@for bench in $(MACRO_BENCHES) $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-sparams:
+sparams: layout
 	signoff sim $(CONFIG) sparams --corner tt --samples 0
 
 blocks:
@@ -32,17 +32,17 @@ blocks:
 	done
 
 # Outside CI, on CORES cores each
-mc:
+mc: layout
 	signoff sim $(CONFIG) ac sparams headroom --corner tt --samples $(MC_SAMPLES) -j $(CORES) --out build/mc
 	$(PYTHON) -m ledrx.mismatch build/mc/spec --samples $(MC_SAMPLES)
 
-corners:
+corners: layout
 	$(PYTHON) -m ledrx.corners --config $(CONFIG) --out build/corners --cores $(CORES)
 
-crossings:
+crossings: layout
 	$(PYTHON) -m ledrx.crossings --config $(CONFIG) --workers $(CORES)
 
-model:
+model: layout
 	$(PYTHON) -m ledrx.model_records --config $(CONFIG) --out build/model --cores $(CORES)
 
 # DATASHEET_OPTIONS points the generator at other inputs, such as --run FOLDER ...
@@ -50,7 +50,7 @@ datasheet:
 	$(PYTHON) -m ledrx.datasheet $(DATASHEET_OPTIONS)
 
 # Outside CI, with the fits of make model
-linearity:
+linearity: layout
 	$(PYTHON) -m ledrx.linearity --config $(CONFIG) --fit build/model/fit/spec/model --out build/model/linearity --cores $(CORES)
 
 layout:
@@ -60,7 +60,7 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: layout test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

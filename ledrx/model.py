@@ -431,12 +431,14 @@ wrdata enable.txt v(en) i(vd) i(vdd)
 """
 
 
-def macro_netlist(bench, include):
-    """The netlist of a bench deck, with its models, parameters and macro replaced."""
+def macro_netlist(bench, include, control=False):
+    """The netlist of a bench deck, with its models, parameters and macro replaced.
+
+    The deck's own .control section is kept only when control is set."""
     lines = []
     for line in Path(bench).read_text().split("\n")[1:]:
         word = line.strip().lower()
-        if word.startswith(".control"):
+        if word.startswith(".control") and not control:
             break
         if word.startswith(".lib") or word.startswith(".param"):
             continue
@@ -522,13 +524,15 @@ def printed(log, name):
     return float(found[0])
 
 
-def spice_init(folder, osdi):
-    """A start-up file that loads the kit's compiled models and the fitted one."""
+def spice_init(folder, osdi=None):
+    """A start-up file that loads the kit's compiled models and the fitted one, if any."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     lines = [f"osdi '{path}'" for path in sorted((kit / "osdi").glob("*.osdi"))]
     if not lines:
         raise FitError(f"no compiled kit models in {kit / 'osdi'}")
-    lines += [f"osdi '{osdi}'", "set ng_nomodcheck", "set num_threads=1",
+    if osdi is not None:
+        lines.append(f"osdi '{osdi}'")
+    lines += ["set ng_nomodcheck", "set num_threads=1",
               f"setcs sourcepath = ( $sourcepath '{kit / 'models'}' '{ROOT}' )"]
     init = folder / "spice"
     init.mkdir(exist_ok=True)

@@ -172,3 +172,10 @@ def test_band_without_points_fails(tmp_path):
     network = sparams.read(write(tmp_path / "sparse.s2p", frequency, s))
     with pytest.raises(ValueError):
         sparams.figures(network, span=(1e9, 3e9))
+
+
+def test_non_finite_s_parameter_fails_on_reading(capsys):
+    with pytest.raises(ValueError, match="not finite"):
+        sparams.read(CASES / "nonfinite.s2p")
+    assert sparams.main([str(CASES / "nonfinite.s2p")]) == 1
+    assert "not finite" in capsys.readouterr().err
