@@ -50,7 +50,7 @@ datasheet:
 	$(PYTHON) -m ledrx.datasheet $(DATASHEET_OPTIONS)
 
 # Outside CI, with the fits of make model
-linearity: layout
+linearity:
 	$(PYTHON) -m ledrx.linearity --config $(CONFIG) --fit build/model/fit/spec/model --out build/model/linearity --cores $(CORES)
 
 layout:

@@ -36,7 +36,7 @@ def test_corner_targets_use_two_cores(target, module, option):
     assert command[command.index(option) + 1] == "2"
 
 
-@pytest.mark.parametrize("target", ["typ", "sparams", "mc", "corners", "crossings", "model", "linearity", "check"])
+@pytest.mark.parametrize("target", ["typ", "sparams", "mc", "corners", "crossings", "model", "check"])
 def test_macro_targets_draw_the_cell_first(target):
     commands = dry_run(target)
     drawn = [index for index, words in enumerate(commands) if "layout/ledrx_ic.py" in words]
