@@ -4,7 +4,7 @@ import os
 import gdstk
 
 from bias import bias
-from core import RIGHT, core
+from core import CORE_CURRENT, RIGHT, core, current_path
 from parts import label, place, print_figures, rect, vias, wire
 from pd import Row, clamps, power_down, stack, timer, via2
 from replica import cdec, rb, switches
@@ -124,7 +124,7 @@ def main():
     flat = top.copy("flat").flatten()
     (left, bottom), (right, upper) = flat.bounding_box()
     print(f"ledrx_ic  {right - left:.2f} x {upper - bottom:.2f} um")
-    print_figures(flat)
+    print_figures(flat, CORE_CURRENT, current_path())
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ LAYERS = {  # name: (layer, drawing datatype)
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "Substrate": (40, 0),
 }
 TEXT = 25
 
@@ -71,6 +71,26 @@ def vias(cell, x0, y0, x1, y1):
         for row in range(rows):
             x, y = snap(left + column * (size + across)), snap(bottom + row * (size + space))
             rect(cell, "Via1", x, y, x + size, y + size)
+
+
+def substrate_tie(cell, x0, y0, x1, y1):
+    """A ptap drawn as the kit's ptap1 draws it, with Metal1 over the whole area and contacts 0.2 um in."""
+    rect(cell, "Activ", x0, y0, x1, y1)
+    rect(cell, "Substrate", x0, y0, x1, y1)
+    rect(cell, "pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    rect(cell, "Metal1", x0, y0, x1, y1)
+    size, pitch, margin = 0.16, 0.36, 0.2
+
+    def starts(low, high):
+        count = int((high - low - 2 * margin - size) / pitch + 1e-6) + 1
+        if count < 1:
+            raise ValueError(f"no contact fits in {x0}, {y0}, {x1}, {y1}")
+        first = (low + high - (count - 1) * pitch - size) / 2
+        return [snap(first + k * pitch) for k in range(count)]
+
+    for x in starts(x0, x1):
+        for y in starts(y0, y1):
+            rect(cell, "Cont", x, y, x + size, y + size)
 
 
 def label(cell, layer, text, x, y):
@@ -168,7 +188,104 @@ def wide_space(cell, layer, width, reach=5.0):
     return found, smallest
 
 
-def print_figures(cell):
+# CURRENT DENSITY
+
+# Average DC limits of the kit's tech LEF, in mA per um of width or mA per cut, and the sheet
+# resistances in ohm per square that share a current between metals joined along their length.
+DC_LIMIT = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0,
+            "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021}
+
+
+def _overlaps(box, other):
+    (ax0, ay0), (ax1, ay1) = box
+    bx0, by0, bx1, by1 = other
+    return ax0 <= bx1 and bx0 <= ax1 and ay0 <= by1 and by0 <= ay1
+
+
+def cut_width(polygons, start, end):
+    """Width of the shape that a horizontal or vertical cut crosses at its middle.
+
+    The cut must leave the shape at both ends, so that the whole width is measured."""
+    (x0, y0), (x1, y1) = start, end
+    if (x0 == x1) == (y0 == y1):
+        raise ValueError(f"cut {start} to {end} is neither horizontal nor vertical")
+    along = 0 if y0 == y1 else 1
+    low, high = sorted((start[along], end[along]))
+    middle = (low + high) / 2
+    thin = 0.0005
+    if along == 0:
+        band = gdstk.rectangle((low, y0 - thin), (high, y0 + thin))
+    else:
+        band = gdstk.rectangle((x0 - thin, low), (x0 + thin, high))
+    (bx0, by0), (bx1, by1) = band.bounding_box()
+    near = [polygon for polygon in polygons if _overlaps(polygon.bounding_box(), (bx0, by0, bx1, by1))]
+    for piece in gdstk.boolean(band, near, "and"):
+        (a, b) = piece.bounding_box()
+        if a[along] - 1e-6 <= middle <= b[along] + 1e-6:
+            if a[along] <= low + 1e-6 or b[along] >= high - 1e-6:
+                raise ValueError(f"cut {start} to {end} ends inside the shape")
+            return round(b[along] - a[along], 4)
+    raise ValueError(f"cut {start} to {end} crosses no shape at its middle")
+
+
+def cut_count(polygons, box):
+    """Number of via cuts whose centres lie in box."""
+    x0, y0, x1, y1 = box
+    count = 0
+    for polygon in polygons:
+        (a, b) = polygon.bounding_box()
+        x, y = (a[0] + b[0]) / 2, (a[1] + b[1]) / 2
+        count += x0 <= x <= x1 and y0 <= y <= y1
+    if count == 0:
+        raise ValueError(f"no via in {box}")
+    return count
+
+
+def current_rows(cell, wires):
+    """One row (wire, layer, narrowest width or fewest cuts, current in mA, allowed current in mA) for
+    every layer of every wire.
+
+    A wire is (name, current in mA, parallel, layers), each layer (layer, probes) or (layer, probes, extra mA),
+    where the probes are cuts ((x0, y0), (x1, y1)) across a metal or boxes (x0, y0, x1, y1) around vias.
+    The metals of a parallel wire share its current by their width over sheet resistance; otherwise every
+    layer carries the whole current. The extra current is added to its layer's part."""
+    shapes = {}
+
+    def polygons(layer):
+        if layer not in shapes:
+            number, datatype = LAYERS[layer]
+            shapes[layer] = cell.get_polygons(layer=number, datatype=datatype)
+        return shapes[layer]
+
+    rows = []
+    for name, current, parallel, layers in wires:
+        sizes = []
+        for layer, probes, *_ in layers:
+            if layer not in DC_LIMIT:
+                raise ValueError(f"{name}: no current limit for {layer}")
+            if not probes:
+                raise ValueError(f"{name}: no probe on {layer}")
+            if layer in SHEET:
+                sizes.append(min(cut_width(polygons(layer), *probe) for probe in probes))
+            else:
+                sizes.append(min(cut_count(polygons(layer), probe) for probe in probes))
+        conductance = {layer: size / SHEET[layer] for (layer, *_), size in zip(layers, sizes) if layer in SHEET}
+        for (layer, probes, *extra), size in zip(layers, sizes):
+            share = conductance[layer] / sum(conductance.values()) if parallel and layer in SHEET else 1.0
+            rows.append((name, layer, size, current * share + sum(extra), DC_LIMIT[layer] * size))
+    return rows
+
+
+def print_current(cell, core_current, wires):
+    print(f"CURRENT DENSITY AT FF_HOT, {core_current:.3f} mA IN THE CORE")
+    print(f"  {'wire':28} {'layer':10} {'narrowest':>11} {'current':>10} {'allowed':>10} {'of limit':>9}")
+    for name, layer, size, current, allowed in current_rows(cell, wires):
+        shown = f"{size:7.3f} um" if layer in SHEET else f"{size:5d} vias"
+        print(f"  {name:28} {layer:10} {shown:>11} {current:7.3f} mA {allowed:7.3f} mA {100 * current / allowed:8.1f}%")
+
+
+def print_figures(cell, core_current=None, wires=()):
     distance = tie_distance(cell)
     print("LATCH-UP")
     print(f"  N+ Activ outside a well to the nearest substrate tie, largest   "
@@ -182,3 +299,5 @@ def print_figures(cell):
         found, space = wide_space(cell, layer, width)
         shown = "no such line" if not found else "no neighbour within 5 um" if space is None else f"{space:7.3f} um"
         print(f"  {layer:9} wider than {width:5.2f} um, smallest space beside it   {shown}   ({rule})")
+    if wires:
+        print_current(cell, core_current, wires)
