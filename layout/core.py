@@ -12,11 +12,12 @@ RIGHT = 173.6
 UNIT = "nmos_w4_l013_ng2"
 STRAP = 0.29                 # every strip that carries a unit's current
 SOURCES, DRAIN = (0.005, 1.025), 0.515
-X_STRAP = (2.75, 4.6)        # Metal2 between the rows
+X_STRAP = (3.3, 4.595)       # Metal2 between the rows
 RING = 0.62                  # ptap ring band
 CB = (3.4, -4.3)
 HOLD = X0 + 0.51             # xhold_x in M2's row above the west dummy
 D_STACKS = [66.0 + 6.4 * k for k in range(8)]
+JUMPERS = range(3, 32, 4)    # gaps of the Metal3 jumpers from M1's second gate bar
 
 # Core current at ff_hot: icore_ma of the ac bench on the drawn cell, extracted
 # (signoff sim signoff/ledrx.toml ac --corner ff_hot --samples 0, commit cc16998).
@@ -120,7 +121,7 @@ def core(library):
 
     # GUARD RINGS
     # One ring holds both rows with their dummies, replica and boost units, the other holds Cb.
-    ring(cell, 60.6, -3.1, 135.22, 9.22, -6.75)
+    ring(cell, 60.6, -4.3, 135.22, 9.22, -6.75)
     ring(cell, 0.3, -6.75, 49.62, 42.02, -6.75)
 
     # INPUT DEVICE M1
@@ -142,7 +143,7 @@ def core(library):
     # between units joins this bar's line to the gate line, so that no unit's top contacts hang on a long strip.
     rect(cell, "GatPoly", first + 0.255, M1_Y + 2.18, last - 0.255, M1_Y + 2.51)
     rect(cell, "Metal1", first + 0.25, M1_Y + 2.23, last - 0.25, M1_Y + 2.49)
-    for k in UNITS[1:]:
+    for k in JUMPERS:
         x = gap(k)
         for layer in ("Metal2", "Metal3"):
             rect(cell, layer, x - 0.3, M1_Y + 2.215, x + 0.3, M1_Y + 2.505)
@@ -174,8 +175,8 @@ def core(library):
     # SECOND GATE BAR OF M2
     # Its line lies under the x strap and reaches the vcas line west of the hold device.
     rect(cell, "GatPoly", first + 0.255, M2_Y - 0.51, slot(REPLICA) + 1.065, M2_Y - 0.18)
-    rect(cell, "Metal1", 61.45, 2.9, slot(REPLICA) + 1.07, M2_Y - 0.23)
-    rect(cell, "Metal1", 61.45, 2.9, 61.85, 8.05)
+    rect(cell, "Metal1", 61.45, 3.1, slot(REPLICA) + 1.07, M2_Y - 0.23)
+    rect(cell, "Metal1", 61.45, 3.1, 61.85, 8.05)
 
     # REPLICA STACK
     # M1r and the boost units share M1's row and M2r and the boost cascodes share M2's, with their own
