@@ -20,7 +20,7 @@ D_STACKS = [66.0 + 6.4 * k for k in range(8)]
 JUMPERS = range(3, 32, 4)    # gaps of the Metal3 jumpers from M1's second gate bar
 
 # Core current at ff_hot: icore_ma of the ac bench on the drawn cell, extracted
-# (signoff sim signoff/ledrx.toml ac --corner ff_hot --samples 0, commit cc16998).
+# (signoff sim signoff/ledrx.toml ac --corner ff_hot --samples 0, commit a80a1be).
 CORE_CURRENT = 6.3802        # mA
 
 
