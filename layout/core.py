@@ -11,6 +11,7 @@ EAST_DUMMY = 43
 RIGHT = 173.6
 UNIT = "nmos_w4_l013_ng2"
 STRAP = 0.29                 # every strip that carries a unit's current
+EXIT = 0.8                   # end of a strip that holds its Via1
 SOURCES, DRAIN = (0.005, 1.025), 0.515
 X_STRAP = (3.3, 4.595)       # Metal2 between the rows
 RING = 0.62                  # ptap ring band
@@ -33,12 +34,20 @@ def gap(k):
     return slot(k) - (PITCH - 1.32) / 2
 
 
-def strap(cell, x, y, metal2):
-    """A 0.29 um Metal1 strip over one diffusion of a unit at height y, with Via1 along it, and a Metal2 strip
-    over the span metal2."""
+# A strip leaves on Metal2 from one end only, so that a drain's Metal2 and its sources' never run side by side.
+
+def source_exit(cell, x, y, end):
+    """A source strip of a unit at height y leaves from its lower EXIT down to end."""
+    rect(cell, "Metal1", x, y, x + STRAP, y + EXIT)
+    vias(cell, x, y, x + STRAP, y + EXIT)
+    rect(cell, "Metal2", x, end, x + STRAP, y + EXIT - 0.035)
+
+
+def drain_exit(cell, x, y, end):
+    """A drain strip of a unit at height y is widened over its length and leaves from its upper EXIT up to end."""
     rect(cell, "Metal1", x, y, x + STRAP, y + 2.0)
-    vias(cell, x, y, x + STRAP, y + 2.0)
-    rect(cell, "Metal2", x, metal2[0], x + STRAP, metal2[1])
+    vias(cell, x, y + 2.0 - EXIT, x + STRAP, y + 2.0)
+    rect(cell, "Metal2", x, y + 2.035 - EXIT, x + STRAP, end)
 
 
 def gate_contacts(cell, x, y):
@@ -50,11 +59,11 @@ def m1_unit(cell, library, x, source=-2.65, drain=None, top_gate=False):
     """Sources down on Metal2 over the gate line, drain up on Metal2 to drain, or on a Metal1 stub without it."""
     place(cell, library, UNIT, x, M1_Y)
     for left in SOURCES:
-        strap(cell, x + left, M1_Y, (source, M1_Y + 1.965))
+        source_exit(cell, x + left, M1_Y, source)
     if drain is None:
         rect(cell, "Metal1", x + 0.58, M1_Y + 1.9, x + 0.74, M1_Y + 2.35)
     else:
-        strap(cell, x + DRAIN, M1_Y, (M1_Y + 0.035, drain))
+        drain_exit(cell, x + DRAIN, M1_Y, drain)
     gate_contacts(cell, x, M1_Y - 0.44)
     if top_gate:
         gate_contacts(cell, x, M1_Y + 2.28)
@@ -67,8 +76,8 @@ def m2_unit(cell, library, x, drain=8.9, source=None, bottom_gate=False):
         if source is None:
             rect(cell, "Metal1", x + left + 0.065, M2_Y - 0.55, x + left + 0.225, M2_Y + 0.1)
         else:
-            strap(cell, x + left, M2_Y, (source, M2_Y + 1.965))
-    strap(cell, x + DRAIN, M2_Y, (M2_Y + 0.035, drain))
+            source_exit(cell, x + left, M2_Y, source)
+    drain_exit(cell, x + DRAIN, M2_Y, drain)
     gate_contacts(cell, x, M2_Y + 2.28)
     if bottom_gate:
         gate_contacts(cell, x, M2_Y - 0.44)
@@ -289,18 +298,13 @@ def current_path():
     unit = CORE_CURRENT / len(UNITS)
     xs = [slot(k) for k in UNITS]
 
-    def across(y, left):
-        return [((x + left - 0.1, y), (x + left + STRAP + 0.1, y)) for x in xs]
+    def cuts(heights, lefts):
+        return [((x + left - 0.1, y), (x + left + STRAP + 0.1, y)) for x in xs for left in lefts for y in heights]
 
-    def cuts(y, lefts):
-        return [probe for left in lefts for probe in across(y, left)]
-
-    def boxes(y, lefts):
-        return [(x + left, y, x + left + STRAP, y + 2.0) for x in xs for left in lefts]
-
-    def exits(name, count, current, y, metal2, lefts):
+    def exits(name, count, current, metal1, via, metal2, lefts):
+        boxes = [(x + left, via, x + left + STRAP, via + EXIT) for x in xs for left in lefts]
         return (f"{name} ({count})", current, False,
-                [("Metal1", cuts(y + 1.0, lefts)), ("Via1", boxes(y, lefts)), ("Metal2", cuts(metal2, lefts))])
+                [("Metal1", cuts(metal1, lefts)), ("Via1", boxes), ("Metal2", cuts([metal2], lefts))])
 
     nearest = [min(D_STACKS, key=lambda stack: abs(stack - x - 0.66)) for x in xs]
     stack = max(nearest.count(x) for x in D_STACKS) * unit
@@ -323,11 +327,11 @@ def current_path():
     return [
         line("d line", 8.4, 11.4),
         stacks("d line", 9.9),
-        exits("M2 drain exits", 32, unit, M2_Y, 7.5, [DRAIN]),
-        exits("M2 source exits", 64, unit / 2, M2_Y, M2_Y + 1.0, SOURCES),
+        exits("M2 drain exits", 32, unit, [M2_Y + 1.0], M2_Y + 2.0 - EXIT, 7.5, [DRAIN]),
+        exits("M2 source exits", 64, unit / 2, [M2_Y + 0.4, M2_Y + 1.4], M2_Y, M2_Y + 0.2, SOURCES),
         ("x strap", unit, False, [("Metal2", [((x, X_STRAP[0] - 0.15), (x, X_STRAP[1] + 0.15)) for x in gaps])]),
-        exits("M1 drain exits", 32, unit, M1_Y, M1_Y + 2.1, [DRAIN]),
-        exits("M1 source exits", 64, unit / 2, M1_Y, -1.5, SOURCES),
+        exits("M1 drain exits", 32, unit, [M1_Y + 1.0], M1_Y + 2.0 - EXIT, M1_Y + 2.1, [DRAIN]),
+        exits("M1 source exits", 64, unit / 2, [M1_Y + 0.4, M1_Y + 1.4], M1_Y, -1.5, SOURCES),
         line("s line", -5.6, -2.6),
         stacks("s line", -4.1),
         rail("vss rail", -8.55, -5.95, ("Metal1", "Metal2", "Metal5")),

@@ -213,14 +213,14 @@ def cut_width(polygons, start, end):
     along = 0 if y0 == y1 else 1
     low, high = sorted((start[along], end[along]))
     middle = (low + high) / 2
-    thin = 0.0005
+    thin = 0.002
     if along == 0:
         band = gdstk.rectangle((low, y0 - thin), (high, y0 + thin))
     else:
         band = gdstk.rectangle((x0 - thin, low), (x0 + thin, high))
     (bx0, by0), (bx1, by1) = band.bounding_box()
     near = [polygon for polygon in polygons if _overlaps(polygon.bounding_box(), (bx0, by0, bx1, by1))]
-    for piece in gdstk.boolean(band, near, "and"):
+    for piece in gdstk.boolean(band, near, "and", precision=1e-4):
         (a, b) = piece.bounding_box()
         if a[along] - 1e-6 <= middle <= b[along] + 1e-6:
             if a[along] <= low + 1e-6 or b[along] >= high - 1e-6:
