@@ -1,7 +1,7 @@
 .subckt ledrx_core vdd vss rfin g s d vcas x pd
 
 * DC BLOCK AND GATE NETWORK
-xcb g rfin cap_cmim w=44.7u l=44.7u                     ; 3 pF, 22 ohm at f0 absorbed into Lg, bottom plate on rfin to keep its 22 fF to the substrate off g
+xcb g rfin cap_cmim w=44.7u l=44.7u                     ; 3 pF, 22 ohm at f0 absorbed into Lg, bottom plate on rfin to keep its substrate capacitance off g
 xcex g s cap_cmim w=7.2u l=7.2u                         ; 78 fF, with the 42 fF of drawn g-s wiring it centres the extracted match at 2.44 GHz
 
 * INPUT DEVICE M1

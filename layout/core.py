@@ -10,18 +10,18 @@ REPLICA, BOOST = 33, range(34, 43)   # M1r and M2r, then the nine boost units of
 EAST_DUMMY = 43
 RIGHT = 173.6
 UNIT = "nmos_w4_l013_ng2"
-STRAP = 0.29                 # every strip that carries a unit's current
+STRAP = 0.29                 # widened strips and their Metal2
 EXIT = 0.8                   # end of a strip that holds its Via1
 SOURCES, DRAIN = (0.005, 1.025), 0.515
 X_STRAP = (3.3, 4.595)       # Metal2 between the rows
 RING = 0.62                  # ptap ring band
 CB = (3.4, -4.3)
 HOLD = X0 + 0.51             # xhold_x in M2's row above the west dummy
-D_STACKS = [66.0 + 6.4 * k for k in range(8)]
+STACKS = [66.0 + 6.4 * k for k in range(8)]   # Metal2 to TopMetal1 on the d and s lines
 JUMPERS = range(3, 32, 4)    # gaps of the Metal3 jumpers from M1's second gate bar
 
 # Core current at ff_hot: icore_ma of the ac bench on the drawn cell, extracted
-# (signoff sim signoff/ledrx.toml ac --corner ff_hot --samples 0, commit a80a1be).
+# (signoff sim signoff/ledrx.toml ac --corner ff_hot --samples 0, commit 918792b).
 CORE_CURRENT = 6.3802        # mA
 
 
@@ -148,8 +148,8 @@ def core(library):
     label(cell, "Metal1", "g", 89.0, -1.25)
 
     # SECOND GATE BAR OF M1
-    # The fingers' far ends are contacted too, as the rfmode=1 model assumes. A Metal3 jumper in every gap
-    # between units joins this bar's line to the gate line, so that no unit's top contacts hang on a long strip.
+    # The fingers' far ends are contacted too, as the rfmode=1 model assumes. Metal3 jumpers every four units
+    # join this bar's line to the gate line, so that no unit's top contacts hang on a long strip.
     rect(cell, "GatPoly", first + 0.255, M1_Y + 2.18, last - 0.255, M1_Y + 2.51)
     rect(cell, "Metal1", first + 0.25, M1_Y + 2.23, last - 0.25, M1_Y + 2.49)
     for k in JUMPERS:
@@ -163,7 +163,7 @@ def core(library):
     # SOURCE LINE S
     rect(cell, "Metal2", first, -5.6, last, -2.6)
     rect(cell, "TopMetal1", first, -5.6, last, -2.6)
-    for x in D_STACKS:
+    for x in STACKS:
         place(cell, library, "via_m2_tm1_5x5", x, -4.1)
     label(cell, "TopMetal1", "s", 89.0, -4.1)
 
@@ -190,7 +190,8 @@ def core(library):
     # REPLICA STACK
     # M1r and the boost units share M1's row and M2r and the boost cascodes share M2's, with their own
     # lines: gates vrep below M1's row, sources down to vss, drains up to the vrep line above M2's row.
-    # M1r and M2r are strapped as the units are. The boost legs conduct only while fast is high.
+    # M1r and M2r are strapped as the units are, and the boost legs, which conduct only while fast is high,
+    # keep Metal1 stubs.
     m1_unit(cell, library, slot(REPLICA), source=-6.0, drain=X_STRAP[0] + 0.05)
     m2_unit(cell, library, slot(REPLICA), drain=9.6, source=X_STRAP[1] - 0.05, bottom_gate=True)
     for k in BOOST:
@@ -225,30 +226,29 @@ def core(library):
 
     # CASCODE NODE HOLD
     # xhold_x ends the x strap at its west end, and its source reaches vss through the west dummy's strap.
-    hold = HOLD
-    place(cell, library, "nmos_w1_l013_ng1", hold, M2_Y)
-    rect(cell, "Metal1", hold + 0.005, M2_Y, hold + 0.295, M2_Y + 1.0)
-    vias(cell, hold + 0.005, M2_Y, hold + 0.295, M2_Y + 1.0)
-    rect(cell, "Metal2", hold + 0.005, M1_Y + 1.0, hold + 0.295, M2_Y + 0.9)
-    rect(cell, "Metal1", hold + 0.515, M2_Y, hold + 0.805, M2_Y + 1.0)
-    vias(cell, hold + 0.515, M2_Y, hold + 0.805, M2_Y + 1.0)
-    rect(cell, "Metal2", hold + 0.515, X_STRAP[1] - 0.05, hold + 0.805, M2_Y + 0.965)
-    rect(cell, "GatPoly", hold + 0.25, M2_Y + 1.18, hold + 0.56, M2_Y + 1.51)
-    rect(cell, "Cont", hold + 0.325, M2_Y + 1.28, hold + 0.485, M2_Y + 1.44)
-    rect(cell, "Metal1", hold - 0.01, M2_Y + 1.23, hold + 0.79, M2_Y + 1.8)
-    vias(cell, hold - 0.01, M2_Y + 1.23, hold + 0.29, M2_Y + 1.8)
-    rect(cell, "Metal2", hold - 0.01, M2_Y + 1.23, hold + 0.79, 8.05)
-    label(cell, "Metal2", "pd", hold + 0.39, 7.5)
+    place(cell, library, "nmos_w1_l013_ng1", HOLD, M2_Y)
+    rect(cell, "Metal1", HOLD + 0.005, M2_Y, HOLD + 0.295, M2_Y + 1.0)
+    vias(cell, HOLD + 0.005, M2_Y, HOLD + 0.295, M2_Y + 1.0)
+    rect(cell, "Metal2", HOLD + 0.005, M1_Y + 1.0, HOLD + 0.295, M2_Y + 0.9)
+    rect(cell, "Metal1", HOLD + 0.515, M2_Y, HOLD + 0.805, M2_Y + 1.0)
+    vias(cell, HOLD + 0.515, M2_Y, HOLD + 0.805, M2_Y + 1.0)
+    rect(cell, "Metal2", HOLD + 0.515, X_STRAP[1] - 0.05, HOLD + 0.805, M2_Y + 0.965)
+    rect(cell, "GatPoly", HOLD + 0.25, M2_Y + 1.18, HOLD + 0.56, M2_Y + 1.51)
+    rect(cell, "Cont", HOLD + 0.325, M2_Y + 1.28, HOLD + 0.485, M2_Y + 1.44)
+    rect(cell, "Metal1", HOLD - 0.01, M2_Y + 1.23, HOLD + 0.79, M2_Y + 1.8)
+    vias(cell, HOLD - 0.01, M2_Y + 1.23, HOLD + 0.29, M2_Y + 1.8)
+    rect(cell, "Metal2", HOLD - 0.01, M2_Y + 1.23, HOLD + 0.79, 8.05)
+    label(cell, "Metal2", "pd", HOLD + 0.39, 7.5)
 
     # DRAIN LINE D
     rect(cell, "Metal2", first, 8.4, last, 11.4)
     rect(cell, "TopMetal1", first, 8.4, last, 11.4)
-    for x in D_STACKS:
+    for x in STACKS:
         place(cell, library, "via_m2_tm1_5x5", x, 9.9)
     label(cell, "TopMetal1", "d", 89.0, 9.9)
 
     # DC BLOCK CB
-    # The bottom plate is rfin, where its 22 fF to the substrate joins the pad's instead of loading g.
+    # The bottom plate is rfin, where its capacitance to the substrate joins the pad's instead of loading g.
     # rfin comes down from its TopMetal1 pin to a Metal5 tongue of the bottom plate.
     place(cell, library, "cmim_44p7", *CB)
     rect(cell, "TopMetal1", 0, 16.0, 2.0, 20.0)
@@ -306,8 +306,8 @@ def current_path():
         return (f"{name} ({count})", current, False,
                 [("Metal1", cuts(metal1, lefts)), ("Via1", boxes), ("Metal2", cuts([metal2], lefts))])
 
-    nearest = [min(D_STACKS, key=lambda stack: abs(stack - x - 0.66)) for x in xs]
-    stack = max(nearest.count(x) for x in D_STACKS) * unit
+    nearest = [min(STACKS, key=lambda stack: abs(stack - x - 0.66)) for x in xs]
+    stack = max(nearest.count(x) for x in STACKS) * unit
     gaps = [gap(k) for k in UNITS[1:] if not 79.0 < gap(k) < 99.0]
 
     def line(name, bottom, top):
@@ -315,8 +315,8 @@ def current_path():
         return (name, CORE_CURRENT, True, [("Metal2", probes, stack), ("TopMetal1", probes)])
 
     def stacks(name, y):
-        boxes = [(x - 1.2, y - 1.1, x + 1.2, y + 1.1) for x in D_STACKS]
-        return (f"{name} stacks ({len(D_STACKS)})", stack, False,
+        boxes = [(x - 1.2, y - 1.1, x + 1.2, y + 1.1) for x in STACKS]
+        return (f"{name} stacks ({len(STACKS)})", stack, False,
                 [(layer, boxes) for layer in ("Via2", "Via3", "Via4", "TopVia1")])
 
     def rail(name, bottom, top, metals):
