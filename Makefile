@@ -60,10 +60,12 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The datasheet names the commit that each sign-off run simulated, which signoff does not record.
 check: layout test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
+		git describe --always --dirty --abbrev=7 > build/signoff/$$(basename $$config .toml)/commit.txt; \
 	done
 
 clean:

@@ -24,6 +24,7 @@ from .spice import load_columns  # noqa: E402
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_WORDS = ("schematic", "configured", "layout")
 WHERE = re.compile(r"^(\w+)(?: sample (\d+))?((?: \w+=\S+)*)$")
+COMMIT = re.compile(r"[0-9a-f]{7,40}(-dirty)?")
 EXTRACTED = re.compile(r"^\* (\S+), extracted by ", re.MULTILINE)
 MODEL_BENCH = "model"
 PORTS = ["vdd", "vss", "en", "rfin", "rfout"]
@@ -134,6 +135,7 @@ class Value:
 class Run:
     folder: Path
     values: list
+    commit: str
     report: dict | None = None
 
     @property
@@ -142,7 +144,7 @@ class Run:
 
     @property
     def made_by(self):
-        return "signoff run" if self.report is not None else "signoff sim"
+        return f"{'signoff run' if self.report is not None else 'signoff sim'} on commit {self.commit}"
 
 
 def read_values(path, corners, specs):
@@ -194,12 +196,24 @@ def read_report(path):
     return report
 
 
+def read_commit(folder):
+    """The commit that a run simulated, which `make check` writes beside signoff's report."""
+    path = Path(folder) / "commit.txt"
+    if not path.is_file():
+        raise DatasheetError(f"no commit.txt in {folder}: write the simulated commit there "
+                             "(git describe --always --dirty), as make check does")
+    text = path.read_text().strip()
+    if not COMMIT.fullmatch(text):
+        raise DatasheetError(f"{path} holds '{text}', which is no commit")
+    return text
+
+
 def read_run(folder, corners, specs):
     folder = Path(folder)
     values = read_values(folder / "spec" / "values.csv", corners, specs)
     report_path = folder / "report.json"
     report = read_report(report_path) if report_path.is_file() else None
-    return Run(folder, values, report)
+    return Run(folder, values, read_commit(folder), report)
 
 
 def run_folder(spec_folder, bench, where):

@@ -10,6 +10,7 @@ from conftest import CASES
 from ledrx import datasheet
 
 ROOT = CASES.parents[1]
+RUN_COMMIT = "0a1b2c3-dirty"                # unlike any commit of this tree
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 F0 = 2.44e9
 EXTRACTED_CELLS = "* The cells of bench {bench}\n* ledrx_ic, extracted by Magic\n"
@@ -66,6 +67,7 @@ def run_folder(folder, bench, text=EXTRACTED_CELLS):
 def lay_out_run(run, values=CASES / "datasheet_values.csv"):
     spec = run / "spec"
     spec.mkdir(parents=True)
+    (run / "commit.txt").write_text(RUN_COMMIT + "\n")
     shutil.copy(values, spec / "values.csv")
     for corner in CORNERS:
         gain_sweep(run_folder(spec / "ac" / corner, "ac") / "ac.txt")
@@ -150,6 +152,23 @@ def test_document_names_commit_generator_and_model(written):
                               text=True).stdout.strip()
     assert any("`make datasheet`" in line and "ledrx/datasheet.py" in line and revision in line for line in head)
     assert "## Model records" in text and "made-up test values, no simulation" in text
+
+
+def test_document_names_the_commit_of_each_run(written):
+    text = (written / "doc" / "datasheet.md").read_text()
+    (line,) = [line for line in text.splitlines() if line.startswith("| `") and "/run`" in line]
+    assert f"on commit {RUN_COMMIT}" in line
+
+
+@pytest.mark.parametrize("content", [None, "", "HEAD\n", "12345\n"])
+def test_run_without_a_readable_commit_fails(tmp_path, capsys, content):
+    run = lay_out_run(tmp_path / "run")
+    if content is None:
+        (run / "commit.txt").unlink()
+    else:
+        (run / "commit.txt").write_text(content)
+    assert datasheet.main(arguments(tmp_path, run, lay_out_mc(tmp_path / "mc"))) == 1
+    assert "commit" in capsys.readouterr().err
 
 
 def test_plots_are_small_pngs(written):
@@ -264,7 +283,7 @@ def test_report_gives_verdict_and_status(tmp_path):
     rows = table_rows(text)
     assert rows["Voltage gain at 2.44 GHz, available source voltage to mixer gate"][9] == "pass"
     assert rows["Input reflection, worst from 2.40 to 2.48 GHz"][9] == "fail"
-    assert f"| `{run}` | signoff run | OPEN |" in text
+    assert f"| `{run}` | signoff run on commit {RUN_COMMIT} | OPEN |" in text
 
 
 def test_garbled_report_fails(tmp_path, capsys):
