@@ -48,7 +48,7 @@ xload_vcas vcas 0 cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1
-save v(vdd) en pd pdb fast fastb g vcas vsupply#branch
+save v(vdd) en pd pdb fast fastb g vcas vsupply#branch v(xdut.ramp)
 tran 20p 2u
 
 * WAKE-UP
@@ -59,6 +59,9 @@ meas tran t_pd when v(pd)=vdd_half fall=1
 let gap = v(vdd) - v(vcas)
 meas tran t_vcas when gap=5m fall=1
 meas tran t_pd_rise when v(pd)=vdd_half rise=1
+meas tran t_en_fall when v(en)=vdig_half fall=1
+meas tran ramp_at_pd find v(xdut.ramp) when v(pd)=vdd_half rise=1
+meas tran t_ramp_empty when v(xdut.ramp)=5m fall=1
 meas tran t_pd_fall10 when v(pd)=vdd_tenth fall=1
 meas tran t_pd_fall90 when v(pd)=vdd_ninety fall=1
 meas tran t_en2 when v(en)=vdig_half rise=2
@@ -77,11 +80,14 @@ let fast_delay_ns = (t_fast_rise - t_en) * 1e9
 let pd_delay_ns = (t_pd - t_en) * 1e9
 let vcas_settle_ns = (t_vcas - t_en) * 1e9
 let pd_fall_ns = (t_pd_fall10 - t_pd_fall90) * 1e9
+let filter_ns = (t_pd_rise - t_en_fall) * 1e9
+let ramp_at_pd_mv = ramp_at_pd * 1e3
+let reset_ns = (t_ramp_empty - t_en_fall) * 1e9
 let fast_off_mv = fast_off * 1e3
 let g_clamp_mv = g_off * 1e3
 let vcas_clamp_mv = vcas_off * 1e3
 let ipd_ua = -isupply * 1e6
-print tp_ns tp2_ns fast_delay_ns pd_delay_ns vcas_settle_ns pd_fall_ns fast_off_mv g_clamp_mv vcas_clamp_mv ipd_ua
+print tp_ns tp2_ns fast_delay_ns pd_delay_ns vcas_settle_ns pd_fall_ns filter_ns reset_ns ramp_at_pd_mv fast_off_mv g_clamp_mv vcas_clamp_mv ipd_ua
 .endc
 
 .end

@@ -22,6 +22,7 @@ DEVICES = [
     # replica and power-down
     ("nmos_w2_l013_ng1", "nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     ("nmos_w8_l013_ng4", "nmos", {"w": "8u", "l": "0.13u", "ng": "4"}),
+    ("nmos_w8_l013_ng2", "nmos", {"w": "8u", "l": "0.13u", "ng": "2"}),
     ("nmos_w0p5_l0p5_ng1", "nmos", {"w": "0.5u", "l": "0.5u", "ng": "1"}),
     ("pmos_w1_l013_ng1", "pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     ("pmos_w2_l013_ng1", "pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
@@ -31,8 +32,10 @@ DEVICES = [
     ("pmos_w1p5_l0p5_ng1", "pmos", {"w": "1.5u", "l": "0.5u", "ng": "1"}),
     ("cmim_18p2", "cmim", {"w": "18.2u", "l": "18.2u"}),
     ("cmim_18p3", "cmim", {"w": "18.3u", "l": "18.3u"}),
+    ("cmim_11p55", "cmim", {"w": "11.55u", "l": "11.55u"}),
     ("rppd_w0p5_l78p6", "rppd", {"w": "0.5u", "l": "78.6u", "b": "0"}),
     ("rppd_w0p5_l247", "rppd", {"w": "0.5u", "l": "247u", "b": "0"}),
+    ("rppd_w0p5_l48", "rppd", {"w": "0.5u", "l": "48u", "b": "0"}),
     ("ptap_10x1", "ptap1", {"w": "10u", "l": "1u"}),
     ("ntap_10x1", "ntap1", {"w": "10u", "l": "1u"}),
     ("via_m4_tm1", "via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1"}),

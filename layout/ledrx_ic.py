@@ -6,14 +6,14 @@ import gdstk
 from bias import bias
 from core import RIGHT, core
 from parts import label, place, print_figures, rect, vias, wire
-from pd import Row, clamps, power_down, stack, timer, via2
+from pd import Row, clamps, en_filter, power_down, stack, timer, via2
 from replica import cdec, rb, switches
 
 FOLDER = os.path.join("build", "layout")
 EAST = 268.0                 # east edge of the switch row's column
 BIAS = 272.0                 # west edge of the bias, which is mirrored so that its pins face west
 TRACKS = ["g", "space", "vrep", "vcas", "vcb", "xr", "xb", "fast", "fastb", "pd", "pdb", "en",
-          "pulse", "pulseb", "middle", "window", "ramp"]
+          "pulse", "pulseb", "middle", "window", "ramp", "enb", "late", "tail"]
 
 
 def write(cell, path):
@@ -76,8 +76,9 @@ def ledrx_ic(library):
 
     # GATE FEED AND TIMER
     cdec(cell, library, row, 184.0, -5.0)
-    rb(cell, library, row, 264.0, 32.0)
+    rb(cell, library, row, 264.0, 34.0)
     timer(cell, library, row, 262.0, -11.0, 205.0, -5.0)
+    en_filter(cell, library, row, 252.0, 37.0, 226.0, -5.0)
 
     # BIAS
     # The pins are the east ends of Metal2 tracks in ledrx_bias, so they are read from its labels.
@@ -91,7 +92,7 @@ def ledrx_ic(library):
         entry(cell, row, net, x, pins[net], "Metal3")
     rect(cell, "Metal2", 264.58, pins["irep"] - 0.15, BIAS + 0.3, pins["irep"] + 0.15)
     stack(cell, 264.73, pins["irep"], "Metal2", "Metal4")
-    wire(cell, "Metal4", (264.73, 32.0), (264.73, pins["irep"]), 0.42)
+    wire(cell, "Metal4", (264.73, 34.0), (264.73, pins["irep"]), 0.42)
     rect(cell, "Metal1", EAST - 1.0, -8.55, BIAS + 0.5, -6.7)
     rect(cell, "Metal2", EAST - 1.0, -8.55, BIAS + 0.5, -6.7)
     rect(cell, "Metal2", EAST - 1.0, 42.2, EAST + 1.5, 44.8)

@@ -112,22 +112,28 @@ class Row:
 
 
 def power_down(row):
-    """ledrx_pd's enable buffer, one-shot, pulse gate and fast drivers, as devices of the row."""
+    """ledrx_pd's en filter, enable buffer, one-shot, pulse gate and fast drivers, as devices of the row."""
+    # EN INVERTER AND FILTER
+    row.nmos("nmos_w2_l013_ng1", 2.0, ["vss", "enb"], "en")
+    row.nmos("nmos_w1_l013_ng1", 1.0, ["vss", "tail"], "enb")
+    row.pmos("pmos_w4_l013_ng2", 2.0, ["vdd", "enb", "vdd"], "en")
+    row.pmos("pmos_w8_l013_ng2", 4.0, ["vdd", "late", "vdd"], "enb")
+
     # ENABLE BUFFER
-    row.nmos("nmos_w2_l013_ng1", 2.0, ["vss", "pd"], "en")
+    row.nmos("nmos_w4_l013_ng2", 2.0, ["vss", "pd", "vss"], "late")
     row.nmos("nmos_w2_l013_ng1", 2.0, ["vss", "pdb"], "pd")
-    row.pmos("pmos_w4_l013_ng2", 2.0, ["vdd", "pd", "vdd"], "en")
+    row.pmos("pmos_w4_l013_ng2", 2.0, ["vdd", "pd", "vdd"], "late")
     row.pmos("pmos_w4_l013_ng2", 2.0, ["vdd", "pdb", "vdd"], "pd")
 
     # ONE-SHOT TIMER
-    row.nmos("nmos_w1_l013_ng1", 1.0, ["vss", "ramp"], "pd")
+    row.nmos("nmos_w4_l013_ng2", 2.0, ["vss", "ramp", "vss"], "enb")
     row.nmos("nmos_w0p5_l0p5_ng1", 0.5, ["vss", "window"], "ramp", length=0.5)
     row.pmos("pmos_w1p5_l0p5_ng1", 1.5, ["vdd", "window"], "ramp", length=0.5)
 
     # PULSE GATE
-    row.nmos("nmos_w1_l013_ng1", 1.0, ["middle", "pulseb"], "pdb")
+    row.nmos("nmos_w1_l013_ng1", 1.0, ["middle", "pulseb"], "en")
     row.nmos("nmos_w1_l013_ng1", 1.0, ["vss", "middle"], "window")
-    row.pmos("pmos_w1_l013_ng1", 1.0, ["vdd", "pulseb"], "pdb")
+    row.pmos("pmos_w1_l013_ng1", 1.0, ["vdd", "pulseb"], "en")
     row.pmos("pmos_w1_l013_ng1", 1.0, ["vdd", "pulseb"], "window")
 
     # FAST DRIVERS
@@ -141,7 +147,8 @@ def power_down(row):
 
 def clamps(row):
     """The clamp of g and the vcas switch, drawn first in the row beside the gate feed."""
-    row.nmos("nmos_w1_l013_ng1", 1.0, ["vss", "g"], "pd")
+    # g is on the shared middle diffusion, to keep its junction small.
+    row.nmos("nmos_w8_l013_ng2", 4.0, ["vss", "g", "vss"], "pd")
     row.nmos("nmos_w1_l013_ng1", 1.0, ["vss", "vcas"], "pd")
     row.pmos("pmos_w8_l013_ng2", 4.0, ["vdd", "vcas", "vdd"], "pd")
 
@@ -175,3 +182,27 @@ def timer(cell, library, row, east, y, cap_x, cap_y):
     wire(cell, "TopMetal1", (middle, cap_y + 17.0), (middle, row.track("ramp")), 1.64)
     place(cell, library, "via_m4_tm1", middle, row.track("ramp"))
     row.join("ramp", middle)
+
+
+def en_filter(cell, library, row, east, y, cap_x, cap_y):
+    """The filter resistor lies on its side above Rb, with tail at its west head and late at its east
+    head. The filter capacitor sits below the row beside the timer capacitor."""
+    length = 48.0
+    cell.add(gdstk.Reference(device(library, "rppd_w0p5_l48"), (east, y - 0.25), rotation=math.pi / 2))
+    for net, head, outward in (("tail", east - length - 0.28, -1), ("late", east + 0.28, 1)):
+        rect(cell, "Metal1", min(head - 0.15, head + 0.66 * outward), y - 0.23,
+             max(head + 0.15, head + 0.66 * outward), y + 0.23)
+        x = head + 0.45 * outward
+        stack(cell, x, y, "Metal1", "Metal4")
+        wire(cell, "Metal4", (x, y), (x, row.track(net)), 0.42)
+        row.join(net, x)
+
+    # FILTER CAPACITOR
+    place(cell, library, "cmim_11p55", cap_x, cap_y)
+    rect(cell, "Metal5", cap_x - 0.6, -8.55, cap_x + 12.15, cap_y)
+    for k in range(2):
+        place(cell, library, "via_m2_m5_5x5", cap_x + 3.0 + 5.55 * k, -7.25)
+    middle = cap_x + 5.775
+    wire(cell, "TopMetal1", (middle, cap_y + 10.25), (middle, row.track("late")), 1.64)
+    place(cell, library, "via_m4_tm1", middle, row.track("late"))
+    row.join("late", middle)
