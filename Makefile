@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MC_SAMPLES ?= 200
 CORES ?= 2
 
-.PHONY: tables size typ sparams blocks mc corners crossings model linearity datasheet layout test check clean picture drc lvs pex
+.PHONY: tables size typ sparams blocks mc corners crossings model linearity datasheet layout test check clean picture drc lvs pex pd_rf_sweep
 
 tables: build/tables/nmos_tt.npz
 
@@ -44,6 +44,11 @@ crossings:
 
 model:
 	$(PYTHON) -m ledrx.model_records --config $(CONFIG) --out build/model --cores $(CORES)
+
+# Outside CI: power-down current against the tone's level at ff_hot, on CORES cores
+pd_rf_sweep:
+	signoff sim $(CONFIG) pd_rf --corner ff_hot --samples 0 -j $(CORES) --out build/pd_rf_sweep \
+		--at tone_dbm=-15,-12.5,-10,-7.5,-5,-2.5,0,2.5,5
 
 # DATASHEET_OPTIONS points the generator at other inputs, such as --run FOLDER ...
 datasheet:
