@@ -26,8 +26,10 @@ xmixer rfout mg vmix 0 ledrx_mixer
 * Without rshunt the extracted cell's operating point failed at ss_cold, gmin and source stepping
 * included (see doc/failures.md). It adds 1 pA/V at each node.
 * KLU gives the same waveforms as the default solver in about 60% of the time.
-.options method=gear reltol=1e-4 rshunt=1e12 klu
-* 10 ps step: at 20 ps the tt tone gain came out 0.2 dB low (signoff sim, schematic).
+* Trapezoidal at 7.5 ps: Gear at 10 ps damped the tone and read the gain 0.18 dB under the ac
+* bench at ss_cold, trap at 10 ps 0.05 dB and trap at 7.5 ps 0.04 dB under it (extracted cell,
+* see doc/failures.md).
+.options method=trap reltol=1e-4 rshunt=1e12 klu
 * 300 ns holds the wake-up and the 100 ns final window, so the extracted run stays short.
 * Last resort for the operating point: 1 ns steps from 0 V to 3 us, because ngspice's default
 * 100 ns steps failed at ss_cold (extracted). ngspice 45 ignores the 1 us ramp asked for.
@@ -35,7 +37,7 @@ xmixer rfout mg vmix 0 ledrx_mixer
 set num_threads=1
 optran 1 1 1 1n 3u 1u
 save v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast) v(xdut.xic.vcas)
-tran 10p 300n 0 10p
+tran 7.5p 300n 0 7.5p
 wrdata wake.txt v(en) v(mg) v(xdut.xic.g) v(xdut.xic.fast) v(xdut.xic.vcas)
 .endc
 .end

@@ -1,6 +1,6 @@
 # Mismatch at tt
 
-M1 is 32 units and its replica M1r is one unit in the same row, so the core current copies the replica only as well as one unit matches the 32. The av_mismatch row holds Av above 10 dB in each of 30 fixed-seed samples at every corner, in CI. `make mc` runs 200 samples of the ac, sparams and headroom benches at tt, outside CI, to see how far Av, S11 and the core-to-replica current ratio spread.
+M1 is 32 units and its replica M1r is one unit in the same row, so the core current copies the replica only as well as one unit matches the 32. The av_mismatch row holds Av above 10 dB in each of 30 fixed-seed samples at tt, in CI. `make mc` runs 200 samples of the ac, sparams and headroom benches at tt, outside CI, to see how far Av, S11 and the core-to-replica current ratio spread.
 
 ## Results
 
