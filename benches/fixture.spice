@@ -1,8 +1,8 @@
 * GATE COIL AND PAD
 * Off-chip Lg at Q = 30 from the source plane src to the pin, and an estimated 100 fF pad.
 .subckt ledrx_gate_coil src rfin vss
-lg src lg_loss 10.24n
-rlg lg_loss rfin 5.23
+lg src lg_loss 9.55n
+rlg lg_loss rfin 4.88
 cpad rfin vss 100f
 .ends ledrx_gate_coil
 

@@ -2,7 +2,7 @@
 
 * DC BLOCK AND GATE NETWORK
 xcb g rfin cap_cmim w=44.7u l=44.7u                     ; 3 pF, 22 ohm at f0 absorbed into Lg, bottom plate on rfin to keep its substrate capacitance off g
-xcex g s cap_cmim w=7.2u l=7.2u                         ; 78 fF, with the 42 fF of drawn g-s wiring it centres the extracted match at 2.44 GHz
+xcex g s cap_cmim w=4.4u l=4.4u                         ; 29 fF, centres S11 between the extracted and heavy views (see doc/failures.md)
 
 * INPUT DEVICE M1
 * 32 units of 2 x 2 um fingers at about 31 uA/um (VGS near 0.66 V, gm 35 mS at 4 mA).

@@ -260,9 +260,10 @@ def core(library):
     place(cell, library, "via_m2_tm1_5x5", 50.45, -1.25)
 
     # GATE-SOURCE CAPACITOR CEX
-    place(cell, library, "cmim_7p2", 52.8, -5.0)
+    place(cell, library, "cmim_4p4", 52.8, -3.8)
     wire(cell, "TopMetal1", (49.6, -1.25), (53.5, -1.25), 1.64)
-    wire(cell, "Metal5", (60.0, -4.1), (66.0, -4.1), 1.6)
+    rect(cell, "TopMetal1", 51.0, -2.3, 53.5, -0.2)             # fills the notch between the stack and the plate
+    wire(cell, "Metal5", (57.2, -4.1), (66.0, -4.1), 1.6)
 
     # CASCODE GATE BYPASS CCAS
     place(cell, library, "cmim_36p5", 136.5, -5.0)

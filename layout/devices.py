@@ -9,7 +9,7 @@ DEVICES = [
     ("cmim_44p7", "cmim", {"w": "44.7u", "l": "44.7u"}),
     ("cmim_36p5", "cmim", {"w": "36.5u", "l": "36.5u"}),
     ("cmim_27p6", "cmim", {"w": "27.6u", "l": "27.6u"}),
-    ("cmim_7p2", "cmim", {"w": "7.2u", "l": "7.2u"}),
+    ("cmim_4p4", "cmim", {"w": "4.4u", "l": "4.4u"}),
     ("rppd_w2_l0p9", "rppd", {"w": "2u", "l": "0.9u", "b": "0"}),
     ("ptap_85x1", "ptap1", {"w": "85u", "l": "1u"}),
     ("via_m1_tm1", "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1"}),
