@@ -46,5 +46,37 @@ listing expand > stress_netlist.txt
 save nointernals
 tran 100p 5.8u 0 200p
 write stress.raw
+
+* EN DROPS
+* A second run gives venin a new waveform: up at 20 ns, then from 400 ns a drop every 125 ns,
+* 0.5 to 10 ns long in 0.25 ns steps. g and vcas are judged 100 ns after each rising edge, at
+* least 15 ns before the next drop, against their level just before the first drop.
+* The waveform is built here because a second PWL source in the netlist would add its corners
+* as breakpoints to the first run.
+* 500 ps step limit: with 1 ns or 2 ns, and with reltol=1e-3, the ss_cold run stopped on a time
+* step too small at en.
+let high = @vdig[dc]
+let wave = 0 * vector(6 + 8 * 39)
+let wave[2] = 20n
+let wave[4] = 20.1n
+let wave[5] = high
+let drop = 0
+while drop < 39
+  let at = 6 + 8 * drop
+  let fall = 400n + 125n * drop
+  let rise = fall + 0.5n + 0.25n * drop
+  let wave[at] = fall
+  let wave[at + 1] = high
+  let wave[at + 2] = fall + 0.1n
+  let wave[at + 4] = rise
+  let wave[at + 6] = rise + 0.1n
+  let wave[at + 7] = high
+  let drop = drop + 1
+end
+alter @venin[pwl] = wave
+delete all
+save en xic.pd xic.g xic.vcas vdd
+tran 100p 5.275u 0 500p
+write drops.raw
 .endc
 .end

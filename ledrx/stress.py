@@ -6,10 +6,17 @@ from pathlib import Path
 
 import numpy as np
 
+from .envelope import time_mean
+
 HOLD = 1e-9
 LIMIT_V = 1.35
 GROUND = ("0", "gnd")
 RESOLUTION_V = 1e-7
+
+# En drops
+DROPS = 39
+JUDGE_AFTER = 100e-9
+SETTLED_WINDOW = 10e-9
 
 # Electrical terminals of the kit's compiled models, counted from the first node. The kit's MOS
 # and rppd subcircuits pass their own terminals straight to these elements. r3_cmc ends with a
@@ -182,6 +189,80 @@ def overvoltage(time, voltages, devices, limit=LIMIT_V):
     return worst
 
 
+def low_stretches(time, enable):
+    """Falling and rising crossings of en around its midpoint, one pair for each low stretch
+    that has both edges in the record."""
+    middle = 0.5 * (enable.min() + enable.max())
+    if enable.max() - enable.min() <= 0:
+        raise ValueError("en never switches")
+    falls, rises = stretches(time, -enable, -middle)
+    whole = (falls > time[0]) & (rises < time[-1])
+    return falls[whole], rises[whole]
+
+
+def first_rise(time, value, level, start, end):
+    """First crossing of level upwards between start and end, or nan."""
+    starts, _ = stretches(time, value, level)
+    inside = starts[(starts > start) & (starts < end)]
+    return float(inside[0]) if len(inside) else float("nan")
+
+
+def filter_delay(time, enable, pd, vdd):
+    """Delay from en's first falling edge to pd's rising edge, within that power-down."""
+    falls, rises = low_stretches(time, enable)
+    if len(falls) == 0:
+        raise ValueError("en never falls and rises again")
+    level = 0.5 * float(np.interp(falls[0], time, vdd))
+    delay = first_rise(time, pd, level, falls[0], rises[0]) - falls[0]
+    if not np.isfinite(delay):
+        raise ValueError(f"pd does not assert while en is low from {falls[0] * 1e9:.2f} ns")
+    return delay
+
+
+def drops(time, enable, count, after=JUDGE_AFTER):
+    """Falls and rises of the en drops, with room to judge each one."""
+    falls, rises = low_stretches(time, enable)
+    if len(falls) != count:
+        raise ValueError(f"{len(falls)} en drops, not {count}")
+    judged = rises + after
+    if judged[-1] > time[-1]:
+        raise ValueError(f"the record ends {(judged[-1] - time[-1]) * 1e9:.1f} ns before "
+                         f"the last drop is judged")
+    if np.any(judged[:-1] >= falls[1:]):
+        raise ValueError(f"en falls again within {after * 1e9:.0f} ns of a rising edge")
+    return falls, rises
+
+
+def glitch_errors(time, enable, nodes, falls, rises, after=JUDGE_AFTER, window=SETTLED_WINDOW):
+    """Each node's error after each drop against its mean over the window before the first drop.
+
+    Returns a map of node to errors in volts, one a drop, signed.
+    """
+    start = falls[0] - window
+    if start < time[0]:
+        raise ValueError("the record starts too late for the settled window")
+    middle = 0.5 * (enable.min() + enable.max())
+    held = (time >= start) & (time <= falls[0])
+    if np.any(enable[held] < middle) or np.interp(start, time, enable) < middle:
+        raise ValueError("en is not high over the settled window")
+    errors = {}
+    for node, value in nodes.items():
+        settled = time_mean(time, value, start, falls[0])
+        errors[node] = np.interp(rises + after, time, value) - settled
+    return errors
+
+
+def shortest_asserting(time, pd, vdd, falls, rises):
+    """Shortest drop in which pd crosses half of vdd before the next drop, or nan."""
+    ends = np.concatenate((falls[1:], [time[-1]]))
+    shortest = float("nan")
+    for fall, rise, end in zip(falls, rises, ends):
+        level = 0.5 * float(np.interp(fall, time, vdd))
+        if np.isfinite(first_rise(time, pd, level, fall, end)):
+            shortest = np.nanmin([shortest, rise - fall])
+    return shortest
+
+
 def instance_name(element):
     """The kit cell instance of an expanded element (n.xic.x1.xm1.nmos is xic.x1.xm1)."""
     return ".".join(element.split(".")[1:-1])
@@ -190,7 +271,8 @@ def instance_name(element):
 def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     parser = argparse.ArgumentParser(
-        description="Excursions beyond the rails and device overvoltage inside one instance.")
+        description="Excursions beyond the rails and device overvoltage inside one instance, "
+                    "and the error of chosen nodes after short drops of en.")
     parser.add_argument("--raw", default=str(folder / "stress.raw"))
     parser.add_argument("--listing", default=str(folder / "stress_netlist.txt"))
     parser.add_argument("--instance", default="xic")
@@ -198,6 +280,12 @@ def main(argv=None):
     parser.add_argument("--vss", default="0")
     # en is driven from the logic supply, which the ss corners hold 0.24 V above vdd.
     parser.add_argument("--skip", nargs="*", default=["en"], help="nodes left out of the excursion")
+    parser.add_argument("--enable", default="en")
+    parser.add_argument("--pd", default="xic.pd")
+    parser.add_argument("--judged", nargs="+", default=["xic.g", "xic.vcas"],
+                        help="nodes whose error is judged after each en drop")
+    parser.add_argument("--drops-raw", default=str(folder / "drops.raw"))
+    parser.add_argument("--drops", type=int, default=DROPS)
     args = parser.parse_args(argv)
 
     try:
@@ -222,12 +310,37 @@ def main(argv=None):
         level, node, side, since = excursion(time, voltages, watched,
                                              voltages[args.vdd], voltages[args.vss])
         duration, device, start, peak = overvoltage(time, voltages, devices)
+
+        for name in (args.enable, args.pd):
+            if name not in voltages:
+                raise ValueError(f"{name} has no saved voltage")
+        filter_time = filter_delay(time, voltages[args.enable], voltages[args.pd],
+                                   voltages[args.vdd])
+
+        drop_time, drop_voltages = read_raw(args.drops_raw)
+        for name in [args.enable, args.pd, args.vdd] + args.judged:
+            if name not in drop_voltages:
+                raise ValueError(f"{name} has no saved voltage in {args.drops_raw}")
+        enable = drop_voltages[args.enable]
+        falls, rises = drops(drop_time, enable, args.drops)
+        errors = glitch_errors(drop_time, enable,
+                               {name: drop_voltages[name] for name in args.judged}, falls, rises)
+        shortest = shortest_asserting(drop_time, drop_voltages[args.pd], drop_voltages[args.vdd],
+                                      falls, rises)
     except (FileNotFoundError, ValueError) as failure:
         print(f"stress: {failure}", file=sys.stderr)
         return 1
 
+    table = np.abs(np.array([errors[node] for node in args.judged]))
+    worst_node, worst_drop = np.unravel_index(int(np.argmax(table)), table.shape)
+    worst_name = args.judged[worst_node]
+    worst_low = rises[worst_drop] - falls[worst_drop]
+
     print(f"stress_excursion_v = {max(level, 0.0):.4f}")
     print(f"stress_overvoltage_ns = {duration * 1e9:.2f}")
+    print(f"filter_ns = {filter_time * 1e9:.3f}")
+    print(f"glitch_error_mv = {table.max() * 1e3:.2f}")
+    print(f"glitch_worst_low_ns = {worst_low * 1e9:.2f}")
     print(f"stress: worst node {node}, {level:.4f} V {side} for 1 ns from {since * 1e9:.2f} ns",
           file=sys.stderr)
     if device is None:
@@ -235,6 +348,15 @@ def main(argv=None):
     else:
         print(f"stress: worst device {instance_name(device)}, over {LIMIT_V} V for "
               f"{duration * 1e9:.2f} ns from {start * 1e9:.2f} ns, peak {peak:.4f} V",
+              file=sys.stderr)
+    print(f"stress: worst glitch on {worst_name}, {errors[worst_name][worst_drop] * 1e3:+.2f} mV "
+          f"{JUDGE_AFTER * 1e9:.0f} ns after a {worst_low * 1e9:.2f} ns drop of en at "
+          f"{falls[worst_drop] * 1e9:.2f} ns, against its mean over the "
+          f"{SETTLED_WINDOW * 1e9:.0f} ns before the first drop", file=sys.stderr)
+    if np.isnan(shortest):
+        print("stress: pd asserts in none of the drops", file=sys.stderr)
+    else:
+        print(f"stress: the shortest drop in which pd asserts is {shortest * 1e9:.2f} ns",
               file=sys.stderr)
     return 0
 

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -7,6 +10,13 @@ from ledrx import stress
 VDD = 1.2
 STEP = 10e-12
 TIME = np.arange(0, 20e-9 + STEP / 2, STEP)
+
+# The drop record: en low to 20 ns, then from 400 ns one drop of each low time every 125 ns
+LOWS = (2e-9, 10e-9, 5e-9)
+FIRST = 400e-9
+PERIOD = 125e-9
+DROP_TIME = np.arange(0, FIRST + len(LOWS) * PERIOD + 50e-12, 100e-12)
+SETTLED = {"xic.g": 0.65, "xic.vcas": VDD}
 
 
 def pulse(start, width, height, edge=100e-12):
@@ -40,11 +50,58 @@ def write_listing(path, devices, wires=()):
     return path
 
 
-def run(tmp_path, voltages, devices, capsys):
-    voltages = {"vdd": np.full_like(TIME, VDD), **voltages}
+def edges(time, toggles, first, second, width=100e-12):
+    """A level that starts at first and toggles at each time, edges centred on the times."""
+    corners, levels = [0.0], [first]
+    for index, at in enumerate(toggles):
+        before, after = (first, second) if index % 2 == 0 else (second, first)
+        corners += [at - width / 2, at + width / 2]
+        levels += [before, after]
+    return np.interp(time, corners + [time[-1]], levels + [levels[-1]])
+
+
+def drop_times(lows=LOWS):
+    falls = FIRST + PERIOD * np.arange(len(lows))
+    return falls, falls + np.array(lows)
+
+
+def enable(time, toggles, high, pd_delay, swallowed=()):
+    """en and pd from toggles that start with a rising edge, pd following en inverted after
+    pd_delay except in the lows numbered in swallowed."""
+    kept = [at for index, at in enumerate(toggles) if (index - 1) // 2 not in swallowed]
+    return {"en": edges(time, toggles, 0.0, high),
+            "xic.pd": edges(time, [at + pd_delay for at in kept], VDD, 0.0)}
+
+
+def error_after(rise, error, flat=90e-9, back=110e-9):
+    """A node's error from the rising edge rise: error until rise + flat, then a ramp to none at
+    rise + back, so it is error / 2 at rise + 100 ns."""
+    return np.interp(DROP_TIME, [rise, rise + flat, rise + back], [error, error, 0.0],
+                     left=0, right=0)
+
+
+def run(tmp_path, voltages, devices, capsys, options=(), dropped=None, end=None, high=VDD,
+        pd_delay=0.4e-9, swallowed=()):
+    """Runs the post step on a stress record over TIME (en falls at 14 ns and rises at 18 ns)
+    and a drop record over DROP_TIME whose nodes dropped overrides."""
+    voltages = {"vdd": np.full_like(TIME, VDD),
+                **enable(TIME, [1e-9, 14e-9, 18e-9], high, pd_delay), **voltages}
     raw = write_raw(tmp_path / "stress.raw", voltages)
     listing = write_listing(tmp_path / "stress_netlist.txt", devices, wires=list(voltages))
-    code = stress.main(["--raw", str(raw), "--listing", str(listing)])
+
+    falls, rises = drop_times()
+    toggles = [20e-9] + sorted(np.concatenate((falls, rises)))
+    drop_voltages = {"vdd": np.full_like(DROP_TIME, VDD),
+                     **enable(DROP_TIME, toggles, high, pd_delay, swallowed),
+                     **{node: np.full_like(DROP_TIME, level) for node, level in SETTLED.items()},
+                     **(dropped or {})}
+    keep = DROP_TIME <= (end or DROP_TIME[-1])
+    drops = write_raw(tmp_path / "drops.raw",
+                      {name: value[keep] for name, value in drop_voltages.items()},
+                      time=DROP_TIME[keep])
+
+    code = stress.main(["--raw", str(raw), "--listing", str(listing), "--drops-raw", str(drops),
+                        "--drops", str(len(LOWS)), *options])
     captured = capsys.readouterr()
     printed = dict(line.split(" = ") for line in captured.out.splitlines())
     return code, {name: float(value) for name, value in printed.items()}, captured.err
@@ -91,8 +148,9 @@ def test_nodes_inside_the_rails_give_zero(tmp_path, capsys):
 
 
 def test_enable_from_the_logic_supply_is_left_out(tmp_path, capsys):
-    voltages = {"en": np.full_like(TIME, VDD + 0.24), "xic.a": VDD + pulse(4e-9, 2e-9, 0.1)}
-    code, figures, _ = run(tmp_path, voltages, {"ma": ["xic.a", "en", "0", "0"]}, capsys)
+    voltages = {"xic.a": VDD + pulse(4e-9, 2e-9, 0.1)}
+    code, figures, _ = run(tmp_path, voltages, {"ma": ["xic.a", "en", "0", "0"]}, capsys,
+                           high=VDD + 0.24)
     assert figures["stress_excursion_v"] == pytest.approx(0.1, abs=1e-3)
 
 
@@ -153,6 +211,96 @@ def test_unknown_element_in_the_cell_fails(tmp_path):
                        "     2 : n.xic.xq.nq c b e s xic.q:hbt\n")
     with pytest.raises(ValueError):
         stress.read_listing(listing, "xic")
+
+
+# EN DROPS
+
+def test_filter_time_is_en_fall_to_pd_rise(tmp_path, capsys):
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, pd_delay=0.4e-9)
+    assert code == 0
+    assert figures["filter_ns"] == pytest.approx(0.4, abs=0.01)
+    assert figures["glitch_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert "pd asserts is 2.00 ns" in err
+
+
+def test_drops_that_pd_ignores(tmp_path, capsys):
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, pd_delay=1.5e-9, swallowed=(0,))
+    assert figures["filter_ns"] == pytest.approx(1.5, abs=0.01)
+    assert "pd asserts is 5.00 ns" in err
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, swallowed=(0, 1, 2))
+    assert code == 0 and "in none of the drops" in err
+
+
+def test_error_is_judged_100ns_after_the_rising_edge(tmp_path, capsys):
+    falls, rises = drop_times()
+    gate = SETTLED["xic.g"] - error_after(rises[1], 30e-3)
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, dropped={"xic.g": gate})
+    assert code == 0
+    assert figures["glitch_error_mv"] == pytest.approx(15.0, abs=0.1)
+    assert figures["glitch_worst_low_ns"] == pytest.approx(10.0, abs=0.01)
+    assert "xic.g, -15.00 mV" in err
+
+
+@pytest.mark.parametrize("gate_mv, vcas_mv", [(20, 35), (35, 20)])
+def test_worst_drop_and_node_in_either_order(tmp_path, capsys, gate_mv, vcas_mv):
+    falls, rises = drop_times()
+    dropped = {"xic.g": SETTLED["xic.g"] + error_after(rises[0], 2 * gate_mv * 1e-3),
+               "xic.vcas": SETTLED["xic.vcas"] - error_after(rises[2], 2 * vcas_mv * 1e-3)}
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, dropped=dropped)
+    assert figures["glitch_error_mv"] == pytest.approx(35.0, abs=0.1)
+    assert figures["glitch_worst_low_ns"] == pytest.approx(2.0 if gate_mv > vcas_mv else 5.0, abs=0.01)
+    assert ("xic.g, +35.00 mV" in err) == (gate_mv > vcas_mv)
+    assert ("xic.vcas, -35.00 mV" in err) == (vcas_mv > gate_mv)
+
+
+def test_settled_level_comes_from_before_the_first_drop(tmp_path, capsys):
+    gate = np.where(DROP_TIME < FIRST - 20e-9, 0.5, SETTLED["xic.g"])
+    code, figures, _ = run(tmp_path, {}, IDLE, capsys, dropped={"xic.g": gate})
+    assert figures["glitch_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    gate = gate + 4e-3 * (DROP_TIME > FIRST + 1e-9)
+    code, figures, _ = run(tmp_path, {}, IDLE, capsys, dropped={"xic.g": gate})
+    assert figures["glitch_error_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_drop_check_fails_without_its_nodes_or_its_record(tmp_path, capsys):
+    falls, rises = drop_times()
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, options=["--judged", "xic.g", "xic.gone"])
+    assert code == 1 and figures == {} and "xic.gone" in err
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, end=rises[-1] + 99e-9)
+    assert code == 1 and figures == {} and "before the last drop is judged" in err
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, options=["--drops", "4"])
+    assert code == 1 and figures == {}
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, options=["--pd", "xic.pdb"])
+    assert code == 1 and figures == {}
+    code, figures, err = run(tmp_path, {}, IDLE, capsys,
+                             options=["--drops-raw", str(tmp_path / "absent.raw")])
+    assert code == 1 and figures == {} and "absent.raw" in err
+
+
+def test_pd_that_never_asserts_fails(tmp_path, capsys):
+    code, figures, err = run(tmp_path, {"xic.pd": np.zeros_like(TIME)}, IDLE, capsys)
+    assert code == 1 and figures == {} and "pd does not assert" in err
+
+
+def test_deck_makes_the_drops_the_post_step_expects():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "stress.sp").read_text()
+    count = re.search(r"^while drop < (\d+)$", deck, re.M)
+    assert count and int(count.group(1)) == stress.DROPS
+    assert f"vector(6 + 8 * {stress.DROPS})" in deck
+    assert "let rise = fall + 0.5n + 0.25n * drop" in deck
+    period = re.search(r"^\s*let fall = 400n \+ (\d+)n \* drop$", deck, re.M)
+    longest = 0.5e-9 + 0.25e-9 * (stress.DROPS - 1)
+    assert longest == pytest.approx(10e-9)
+    assert period and int(period.group(1)) * 1e-9 - longest > stress.JUDGE_AFTER
+
+
+def test_drop_too_close_to_the_next_fails():
+    time = np.arange(0, 1.3e-6, 100e-12)
+    toggles = [20e-9, 1e-6, 1.002e-6, 1.05e-6, 1.052e-6]
+    low = edges(time, toggles, 0.0, VDD)
+    with pytest.raises(ValueError):
+        stress.drops(time, low, 2)
+    assert len(stress.drops(time, low, 2, after=40e-9)[0]) == 2
 
 
 # MISSING AND GARBLED INPUTS
