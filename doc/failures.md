@@ -55,3 +55,16 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **The datasheet first took every macro row for a schematic figure.** signoff's values.csv marks a row "schematic" when any cell that its bench holds has no layout, and the kit's enable buffer in the fixture has none, so every macro row read "schematic" although ledrx_ic was extracted. The datasheet now reads the netlist of each run from its cells.spice.
 - **The model's own runs of `make model` found no include files.** `make model` passes the relative folder build/model, and ngspice runs inside each run folder, so the header, the model's macro and the compiled model were not found from there. The records module now resolves its output folder to an absolute path before it writes any deck.
 - **The replica bench could not take its current from the bias leaf.** To judge the gate switch at the corner's own current (60 uA at ss_cold, not the stand-in's 125 uA), the bias leaf was made to drive the replica bench. At ss_cold with vdd 1.2 V its operating point came out with no current (ratio 1.33, tg_ohm 0.53 ohm), and a fixed 60 uA stand-in put the ratio at 37 at ff_hot. The bench keeps its 125 uA stand-in, and the gate switch in its real operating point is covered by the wake bench on the extracted cell (review F1).
+
+## Both views, the drawn core and power-down at the limits
+
+- **The first drain straps doubled the cascode node's capacitance.** Via1 and Metal2 along the whole length of every M1 drain and M2 source strip raised x to s from 20.6 to 50 fF and d to x from 19.7 to 52 fF, and K at tt fell from 25.8 to 13.1. Each strip now takes its Via1 and Metal2 only over the 0.8 um at its exit end (x to s 20.6 fF, d to x 21.6 fF, K 24.3).
+- **The second gate bar coupled g to x.** A Metal3 jumper in every gap of M1 and an x strap 0.26 um from the second gate bar put 14.3 fF from g to x. The jumpers are now every four units and the strap sits 3.3 um away (7.5 fF).
+- **The guard ring crowded the gate line.** Its south band sat 0.18 um from the 2 um gate line, under the 0.22 um that M1.e asks beside a wide line, and at 0.23 um it still added about 6 fF from g to vss. It now runs 1.4 um below the line.
+- **The layout's width probe lost its band.** The 1 nm probe band vanished at gdstk's default 1 nm precision and reported a missing strip. The band is 4 nm and the precision 0.1 nm.
+- **LVS failed with Cb's bottom plate on rfin** until the schematic line became `xcb g rfin`, since cap_cmim's first terminal is its top plate. The model fault's patch quotes that line and was moved with it.
+- **Moving Cb's plate moved the match down.** With Cb's bottom plate on rfin and the ring drawn, rfin gained 16 fF and the extracted S11 minimum moved from 2.45 to 2.39 GHz at tt (S11 -18.9 dB), and to 2.19 GHz on the heavy view (S11 -9.9 dB, -7.0 dB at ss_cold). Sweeps of Cex, the gate coil and Ls in copies of the sparams runs (both views, every corner) found that the spread of the S11 minimum over corners and views stays near 400 MHz whatever share of Ct is Cex (3.6 to 7.2 um squares), so a larger MIM share does not lower the sensitivity here. The spread is centred instead: Cex is a 4.4 um square and Lg 9.55 nH, which leaves the worst S11 in band at -10.9 dB on both ends (extracted ff_hot, heavy ss_cold). A larger Ls (1.85 nH) deepened the heavy ss_cold match but cost 0.3 to 0.5 dB of gain for 0.4 dB of S11, and was dropped.
+- **Shrinking Cex opened a TopMetal1 notch.** The 4.4 um capacitor's plate no longer covered the gate stack's pad, which left a 1.61 um notch (TM1.b asks 1.64 um). A TopMetal1 fill joins the stack and the plate.
+- **The wake bench read the tone gain 0.18 dB low at ss_cold.** Gear at 10 ps damps a 2.44 GHz tone: 15.72 dB against the ac bench's 15.89 dB on the extracted cell. Gear at 5 ps gave 15.83 dB in 608 s of CPU, trap at 10 ps 15.84 dB in 331 s, and trap at 7.5 ps 15.85 dB in 361 s (runs of the wake deck at ss_cold, outside signoff, with the extracted cell). The deck now integrates with trap at 7.5 ps. At tt it reads 17.02 dB against the ac bench's 17.04 dB.
+- **The en drops took four times the stress run.** Added to the first transient at its 200 ps limit they took 856 CPU-s at tt against 219 s, so the drops run in a second transient with only en, pd, g, vcas and vdd saved. A second PWL source in the netlist added its corners as breakpoints to the first run (31118 against 30448 points at ss_cold), so the drop waveform is built in the control section. At ss_cold the drop run stopped on a time step too small with 1 and 2 ns step limits, and with reltol 1e-3, so it runs at a 500 ps limit and reltol 1e-4.
+- **A trial drop waveform drove en to 3 V.** ngspice's `vector(n)` counts up from 0 rather than holding zeros. The waveform now starts from `0 * vector(n)`; no figure was taken with the wrong one.
