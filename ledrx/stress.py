@@ -17,6 +17,7 @@ RESOLUTION_V = 1e-7
 DROPS = 39
 JUDGE_AFTER = 100e-9
 SETTLED_WINDOW = 10e-9
+MIN_ASSERTING = 3
 
 # Electrical terminals of the kit's compiled models, counted from the first node. The kit's MOS
 # and rppd subcircuits pass their own terminals straight to these elements. r3_cmc ends with a
@@ -252,15 +253,15 @@ def glitch_errors(time, enable, nodes, falls, rises, after=JUDGE_AFTER, window=S
     return errors
 
 
-def shortest_asserting(time, pd, vdd, falls, rises):
-    """Shortest drop in which pd crosses half of vdd before the next drop, or nan."""
+def asserting(time, pd, vdd, falls, rises):
+    """Lengths of the drops in which pd crosses half of vdd before the next drop."""
     ends = np.concatenate((falls[1:], [time[-1]]))
-    shortest = float("nan")
+    lows = []
     for fall, rise, end in zip(falls, rises, ends):
         level = 0.5 * float(np.interp(fall, time, vdd))
         if np.isfinite(first_rise(time, pd, level, fall, end)):
-            shortest = np.nanmin([shortest, rise - fall])
-    return shortest
+            lows.append(rise - fall)
+    return np.array(lows)
 
 
 def instance_name(element):
@@ -286,6 +287,8 @@ def main(argv=None):
                         help="nodes whose error is judged after each en drop")
     parser.add_argument("--drops-raw", default=str(folder / "drops.raw"))
     parser.add_argument("--drops", type=int, default=DROPS)
+    parser.add_argument("--min-asserting", type=int, default=MIN_ASSERTING,
+                        help="drops in which pd must assert, so that the rearm is exercised")
     args = parser.parse_args(argv)
 
     try:
@@ -325,8 +328,10 @@ def main(argv=None):
         falls, rises = drops(drop_time, enable, args.drops)
         errors = glitch_errors(drop_time, enable,
                                {name: drop_voltages[name] for name in args.judged}, falls, rises)
-        shortest = shortest_asserting(drop_time, drop_voltages[args.pd], drop_voltages[args.vdd],
-                                      falls, rises)
+        lows = asserting(drop_time, drop_voltages[args.pd], drop_voltages[args.vdd], falls, rises)
+        if len(lows) < args.min_asserting:
+            raise ValueError(f"pd asserts in {len(lows)} of the {len(falls)} drops, fewer than "
+                             f"{args.min_asserting}, so the rearm after a power-down is not exercised")
     except (FileNotFoundError, ValueError) as failure:
         print(f"stress: {failure}", file=sys.stderr)
         return 1
@@ -353,11 +358,8 @@ def main(argv=None):
           f"{JUDGE_AFTER * 1e9:.0f} ns after a {worst_low * 1e9:.2f} ns drop of en at "
           f"{falls[worst_drop] * 1e9:.2f} ns, against its mean over the "
           f"{SETTLED_WINDOW * 1e9:.0f} ns before the first drop", file=sys.stderr)
-    if np.isnan(shortest):
-        print("stress: pd asserts in none of the drops", file=sys.stderr)
-    else:
-        print(f"stress: the shortest drop in which pd asserts is {shortest * 1e9:.2f} ns",
-              file=sys.stderr)
+    print(f"glitch_asserting_drops = {len(lows)}")
+    print(f"glitch_shortest_asserting_ns = {lows.min() * 1e9:.2f}")
     return 0
 
 

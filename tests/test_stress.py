@@ -220,15 +220,24 @@ def test_filter_time_is_en_fall_to_pd_rise(tmp_path, capsys):
     assert code == 0
     assert figures["filter_ns"] == pytest.approx(0.4, abs=0.01)
     assert figures["glitch_error_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert "pd asserts is 2.00 ns" in err
+    assert figures["glitch_asserting_drops"] == 3
+    assert figures["glitch_shortest_asserting_ns"] == pytest.approx(2.0, abs=0.01)
 
 
 def test_drops_that_pd_ignores(tmp_path, capsys):
-    code, figures, err = run(tmp_path, {}, IDLE, capsys, pd_delay=1.5e-9, swallowed=(0,))
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, options=("--min-asserting", "2"),
+                             pd_delay=1.5e-9, swallowed=(0,))
+    assert code == 0
     assert figures["filter_ns"] == pytest.approx(1.5, abs=0.01)
-    assert "pd asserts is 5.00 ns" in err
-    code, figures, err = run(tmp_path, {}, IDLE, capsys, swallowed=(0, 1, 2))
-    assert code == 0 and "in none of the drops" in err
+    assert figures["glitch_asserting_drops"] == 2
+    assert figures["glitch_shortest_asserting_ns"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("swallowed", [(0, 1), (0, 1, 2)])
+def test_too_few_asserting_drops_fail(tmp_path, capsys, swallowed):
+    code, figures, err = run(tmp_path, {}, IDLE, capsys, swallowed=swallowed)
+    assert code == 1
+    assert f"pd asserts in {3 - len(swallowed)} of the 3 drops" in err
 
 
 def test_error_is_judged_100ns_after_the_rising_edge(tmp_path, capsys):
