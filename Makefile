@@ -1,7 +1,7 @@
 PYTHON ?= python3
 F0 ?= 2.44e9
 CONFIG := signoff/ledrx.toml
-MACRO_BENCHES := ac sparams noise heavy wake supply startup compression stress
+MACRO_BENCHES := ac sparams noise heavy wake supply pd_rf startup compression stress
 BLOCK_BENCHES := bias replica pd rppd_noise headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
