@@ -12,10 +12,10 @@ ledrx is a 2.44 GHz low-noise amplifier hard macro for a duty-cycled Bluetooth L
            replica stack M1r under M2r, M2r's gate on vcas
                               |  irep (ten times while fast)
                        constant-gm bias with start-up
- en -- ledrx_pd: enable buffer, one-shot fast, clamp of g, vcas switch, pd/pdb
+ en -- ledrx_pd: en filter, one-shot fast armed by pd, clamp of g, vcas switch, pd/pdb
 ```
 
-The input device M1 is 32 units of 2 x 2 um fingers at 0.13 um, about 3.7 mA at tt. gm1 Ls / Ct sets the real part of the input, where Ct is Cgs1 plus Cex, so no resistor adds noise. Ls and Ld are lumped coils with Q = 10 at 2.44 GHz, and Lg is off-chip at Q = 30. While fast is high after en rises, the bias and replica run ten times faster at the same current density and a transmission gate shorts Rb, so the gate reaches its bias before fast falls.
+The input device M1 is 32 units of 2 x 2 um fingers at 0.13 um, about 3.7 mA at tt. gm1 Ls / Ct sets the real part of the input, where Ct is Cgs1 plus Cex, so no resistor adds noise. Ls (1.672 nH) and Ld (3 nH) are lumped coils with Q = 10 at 2.44 GHz, and Lg is off-chip, 9.55 nH at Q = 30. While fast is high after en rises, the bias and replica run ten times faster at the same current density and a transmission gate shorts Rb, so the gate reaches its bias before fast falls.
 
 The on-chip cell ledrx_ic (circuits/ledrx_ic.spice) holds the four blocks; the macro ledrx adds the lumped coils. ledrx_ic is drawn by layout/ledrx_ic.py and its leaves' scripts, checked by the kit's DRC and LVS, and extracted with capacitance by `signoff`:
 
@@ -72,7 +72,7 @@ model/ledrx_ic.va is a behavioural model of ledrx_ic in Verilog-A, compiled by O
 - Noise: 4kT gamma gm of M1's channel, and the thermal noise of rg, Rb and gd.
 - Enable: a node that runs to 2 with a time constant tdelay / ln 2 once en is high, so it passes 1 after tdelay, and a lag of trise behind the smooth step that crossing makes.
 
-The model bench (`python3 -m ledrx.model`, bench model in signoff/ledrx.toml) fits the parameters at each corner from block runs of the extracted cell: the admittance matrix of rfin, s and d from 2.2 to 2.68 GHz and at 1 MHz for the input network, gm, gmb, cx, cd and gd; the drain noise into a short at 2.44 GHz for gamma; a sweep of the source under the drain coil's loss for I_dq and I_sat (the odd part of the current); and an enable transient with no tone for tdelay, the en edge to the end of the boost, and trise. It then runs the ac and noise benches on the transistors and on the model and prints av_error_db, which the model row holds to 0.5 dB, and both noise figures. The model has no path from d back to its input, so its S11 is off by up to 4.4 dB and its K is infinite; its tanh current is odd only and can run negative; and it gives no gain with en low or while fast is high. S11, K, delta and the wake-up are signed off on the transistors only (doc/design_review.rst, review of the model). `make model` runs that bench at every corner, runs the compression and wake benches on the transistors and on the fitted model, and writes doc/model.md; the record there took the transistors' compression and wake runs from `make model` on commit 9e41030, whose circuit and benches are unchanged since. `make linearity` runs the two-tone and blocker tests with the model and writes doc/linearity.md.
+The model bench (`python3 -m ledrx.model`, bench model in signoff/ledrx.toml) fits the parameters at each corner from block runs of the extracted cell: the admittance matrix of rfin, s and d from 2.2 to 2.68 GHz and at 1 MHz for the input network, gm, gmb, cx, cd and gd; the drain noise into a short at 2.44 GHz for gamma; a sweep of the source under the drain coil's loss for I_dq and I_sat (the odd part of the current); and an enable transient with no tone for tdelay, the en edge to the end of the boost, and trise. It then runs the ac and noise benches on the transistors and on the model and prints av_error_db, which the model row holds to 0.5 dB, and both noise figures. The model has no path from d back to its input, so its S11 is off by up to 4.4 dB and its K is infinite; its tanh current is odd only and can run negative; and it gives no gain with en low or while fast is high. S11, K, delta and the wake-up are signed off on the transistors only (doc/design_review.rst, review of the model). `make model` runs that bench at every corner, runs the compression and wake benches on the transistors and on the fitted model, and writes doc/model.md. The record there, and doc/linearity.md, were made on the cell of commit 9e41030, before the re-centring, the guard rings and the en filter, and were not made again for the present cell; the model row itself is judged on the present cell in every sign-off run. The model fault ties Cex's bottom plate to d, and with the 29 fF Cex it gives an Av error of 1.61 dB at tt (`signoff sim` of the model bench on a patched copy of commit e6e6dfd). `make linearity` runs the two-tone and blocker tests with the model and writes doc/linearity.md.
 
 ## Use
 
@@ -90,13 +90,14 @@ make crossings  # the block, ac, wake and headroom benches at the crossings; wri
 make model      # fit the model at every corner, compare its P1dB and wake-up with the transistors'; writes doc/model.md
 make linearity  # two-tone IIP3 and blocker desensitisation with the model at every corner; writes doc/linearity.md
 make datasheet  # doc/datasheet.md and its plots, from the last sign-off run and the records above
+make pd_rf_sweep # power-down current against the tone's level at ff_hot (CORES=N)
 ```
 
-`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc`, `make crossings`, `make model`, `make linearity` and `make datasheet` run outside CI; `make linearity` takes the fits that `make model` leaves in build/model, and `make datasheet` reads build/signoff/ledrx, build/mc and build/model. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic. RF figures from `--schematic` lack the drawn wiring at g (42 fF to s, 52 fF to vss) that Cex was trimmed for, so the schematic's input match sits high in frequency (S11 -14.7 dB at tt against -25.5 dB extracted).
+`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc`, `make crossings`, `make model`, `make linearity` and `make datasheet` run outside CI; `make linearity` takes the fits that `make model` leaves in build/model, and `make datasheet` reads build/signoff/ledrx, build/mc and build/model. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic. RF figures from `--schematic` lack the drawn wiring at g (44 fF to s, 43 fF to vss) and rfin (22 fF to vss) that Cex was centred with, so the schematic's input match sits high in frequency (S11 -9.0 dB at tt against -13.5 dB extracted, `signoff sim` on commit a47ddea). make datasheet needs a commit.txt beside each run it reads, which `make check` writes.
 
 ## Tools
 
-The project needs ngspice 45, OpenVAF (the model), the IHP SG13G2 kit under PDK_ROOT, KLayout (the layout scripts and the kit's DRC and LVS decks), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool installed on the machine. `signoff run` judges each configuration in signoff/ against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. signoff/ledrx.toml signs the macro's rows off with ledrx_ic extracted; signoff/ledrx_ic.toml checks the drawn cell (DRC, LVS, extraction and its av row). Each holds one planted fault, a patch in tests/faults/ that `signoff run` applies to a copy: a drain coil typed in picohenries, which row av must catch, and a missing strap to Ccas in the layout script, which LVS must catch.
+The project needs ngspice 45, OpenVAF (the model), the IHP SG13G2 kit under PDK_ROOT, KLayout (the layout scripts and the kit's DRC and LVS decks), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool installed on the machine. `signoff run` judges each configuration in signoff/ against the locked limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. signoff/ledrx.toml signs the macro's rows off with ledrx_ic extracted; signoff/ledrx_ic.toml checks the drawn cell (DRC, LVS, extraction and its av row). The planted faults are patches in tests/faults/ that `signoff run` applies to a copy. signoff/ledrx.toml holds three: a drain coil typed in picohenries, which row av must catch, Cex's bottom plate tied to d, which row model must catch, and the clamp of g narrowed back to a 1 um leakage holder, which row ipd_rf must catch. signoff/ledrx_ic.toml holds one, a missing strap to Ccas in the layout script, which LVS must catch.
 
 ## Layout of the repository
 
