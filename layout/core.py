@@ -15,6 +15,9 @@ EXIT = 0.8                   # end of a strip that holds its Via1
 SOURCES, DRAIN = (0.005, 1.025), 0.515
 X_STRAP = (3.3, 4.595)       # Metal2 between the rows
 RING = 0.62                  # ptap ring band
+FLOOR = -6.75                # top of the vss rail's tap
+CORE_RING = (60.6, -4.3, 135.22, 9.22)
+CB_RING = (0.3, -6.75, 49.62, 42.02)
 CB = (3.4, -4.3)
 HOLD = X0 + 0.51             # xhold_x in M2's row above the west dummy
 STACKS = [66.0 + 6.4 * k for k in range(8)]   # Metal2 to TopMetal1 on the d and s lines
@@ -32,6 +35,13 @@ def slot(k):
 def gap(k):
     """Centre of the gap between slot k - 1 and slot k."""
     return slot(k) - (PITCH - 1.32) / 2
+
+
+FIRST, LAST = slot(UNITS[0]), slot(UNITS[-1]) + 1.32
+FAR_BAR = {  # GatPoly of the second gate bars
+    "M1": (FIRST + 0.255, M1_Y + 2.18, LAST - 0.255, M1_Y + 2.51),
+    "M2": (FIRST + 0.255, M2_Y - 0.51, slot(REPLICA) + 1.065, M2_Y - 0.18),
+}
 
 
 # A strip leaves on Metal2 from one end only, so that a drain's Metal2 and its sources' never run side by side.
@@ -94,22 +104,28 @@ def dummy(cell, library, x):
     rect(cell, "Metal2", x + 0.515, -8.0, x + 0.805, M1_Y + 1.965)
 
 
-def ring(cell, x0, y0, x1, y1, floor):
-    """ptap bands along the edges of a box, with the sides carried down to the top of the rail's tap at floor.
-    The south band is left to the rail's tap where y0 is at floor."""
-    substrate_tie(cell, x0, y1 - RING, x1, y1)
-    spans = [(floor, y1 - RING)]
-    if y0 > floor:
-        substrate_tie(cell, x0, y0, x1, y0 + RING)
-        spans = [(floor, y0), (y0 + RING, y1 - RING)]
+def ring_bands(x0, y0, x1, y1):
+    """ptap bands along the edges of a box, with the sides carried down to the top of the rail's tap.
+    The south band is left to the rail's tap where y0 is at FLOOR."""
+    bands = [(x0, y1 - RING, x1, y1)]
+    spans = [(FLOOR, y1 - RING)]
+    if y0 > FLOOR:
+        bands.append((x0, y0, x1, y0 + RING))
+        spans = [(FLOOR, y0), (y0 + RING, y1 - RING)]
     for left in (x0, x1 - RING):
         for bottom, top in spans:
-            substrate_tie(cell, left, bottom, left + RING, top)
+            bands.append((left, bottom, left + RING, top))
+    return bands
+
+
+def ring(cell, box):
+    for band in ring_bands(*box):
+        substrate_tie(cell, *band)
 
 
 def core(library):
     cell = gdstk.Cell("ledrx_core")
-    first, last = slot(UNITS[0]), slot(UNITS[-1]) + 1.32
+    first, last = FIRST, LAST
 
     # RAILS AND SUBSTRATE TIE
     # Metal5 doubles both rails, so that each can carry the whole core current.
@@ -130,8 +146,8 @@ def core(library):
 
     # GUARD RINGS
     # One ring holds both rows with their dummies, replica and boost units, the other holds Cb.
-    ring(cell, 60.6, -4.3, 135.22, 9.22, -6.75)
-    ring(cell, 0.3, -6.75, 49.62, 42.02, -6.75)
+    ring(cell, CORE_RING)
+    ring(cell, CB_RING)
 
     # INPUT DEVICE M1
     for k in UNITS:
@@ -150,7 +166,7 @@ def core(library):
     # SECOND GATE BAR OF M1
     # The fingers' far ends are contacted too, as the rfmode=1 model assumes. Metal3 jumpers every four units
     # join this bar's line to the gate line, so that no unit's top contacts hang on a long strip.
-    rect(cell, "GatPoly", first + 0.255, M1_Y + 2.18, last - 0.255, M1_Y + 2.51)
+    rect(cell, "GatPoly", *FAR_BAR["M1"])
     rect(cell, "Metal1", first + 0.25, M1_Y + 2.23, last - 0.25, M1_Y + 2.49)
     for k in JUMPERS:
         x = gap(k)
@@ -183,7 +199,7 @@ def core(library):
 
     # SECOND GATE BAR OF M2
     # Its line lies under the x strap and reaches the vcas line west of the hold device.
-    rect(cell, "GatPoly", first + 0.255, M2_Y - 0.51, slot(REPLICA) + 1.065, M2_Y - 0.18)
+    rect(cell, "GatPoly", *FAR_BAR["M2"])
     rect(cell, "Metal1", 61.45, 3.1, slot(REPLICA) + 1.07, M2_Y - 0.23)
     rect(cell, "Metal1", 61.45, 3.1, 61.85, 8.05)
 
@@ -342,3 +358,10 @@ def current_path():
         ("vdd rail stack", CORE_CURRENT, False,
          [(layer, [(4.8, 42.4, 7.2, 44.6)]) for layer in ("Via2", "Via3", "Via4")]),
     ]
+
+
+def connections():
+    """The far gate bars with their nets, and the rings with theirs, for parts.print_connections."""
+    bars = [("M1", FAR_BAR["M1"], "g"), ("M2", FAR_BAR["M2"], "vcas")]
+    rings = [("M1/M2", ring_bands(*CORE_RING), "vss"), ("Cb", ring_bands(*CB_RING), "vss")]
+    return bars, rings

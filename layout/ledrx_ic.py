@@ -4,8 +4,8 @@ import os
 import gdstk
 
 from bias import bias
-from core import CORE_CURRENT, RIGHT, core, current_path
-from parts import label, place, print_figures, rect, vias, wire
+from core import CORE_CURRENT, RIGHT, connections, core, current_path
+from parts import label, place, print_connections, print_figures, rect, vias, wire
 from pd import Row, clamps, en_filter, power_down, stack, timer, via2
 from replica import cdec, rb, switches
 
@@ -126,6 +126,7 @@ def main():
     (left, bottom), (right, upper) = flat.bounding_box()
     print(f"ledrx_ic  {right - left:.2f} x {upper - bottom:.2f} um")
     print_figures(flat, CORE_CURRENT, current_path())
+    print_connections(flat, *connections())
 
 
 if __name__ == "__main__":

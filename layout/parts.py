@@ -301,3 +301,103 @@ def print_figures(cell, core_current=None, wires=()):
         print(f"  {layer:9} wider than {width:5.2f} um, smallest space beside it   {shown}   ({rule})")
     if wires:
         print_current(cell, core_current, wires)
+
+
+# CONNECTIVITY
+
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+         "TopMetal1", "TopVia2", "TopMetal2"]
+
+
+def _box(rectangle):
+    x0, y0, x1, y1 = rectangle
+    return gdstk.rectangle((x0, y0), (x1, y1))
+
+
+class Wiring:
+    """The metals and vias of a flat cell, joined where a via's centre lies on the metal below and above it.
+
+    Cont is left out, so nothing is joined through GatPoly or diffusion."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.metals = {layer: gdstk.boolean(_polygons(cell, layer), [], "or") for layer in STACK[0::2]}
+        self.boxes = {layer: numpy.array([numpy.ravel(polygon.bounding_box()) for polygon in polygons]).reshape(-1, 4)
+                      for layer, polygons in self.metals.items()}
+        self.parent = {}
+        for lower, via, upper in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
+            for cut in _polygons(cell, via):
+                centre = numpy.mean(cut.bounding_box(), axis=0)
+                ends = [(layer, index) for layer in (lower, upper) for index in self.under(layer, centre)]
+                for end in ends[1:]:
+                    self.parent[self.root(end)] = self.root(ends[0])
+
+    def root(self, node):
+        while self.parent.get(node, node) != node:
+            node = self.parent[node]
+        return node
+
+    def under(self, layer, point):
+        """Indices of the merged shapes of layer that hold point."""
+        x, y = point
+        boxes = self.boxes[layer]
+        near = numpy.flatnonzero((boxes[:, 0] <= x) & (x <= boxes[:, 2]) & (boxes[:, 1] <= y) & (y <= boxes[:, 3]))
+        return [index for index in near if self.metals[layer][index].contain((x, y))]
+
+    def net(self, name):
+        """The root of the metal that carries the labels of name."""
+        roots = set()
+        for text in self.cell.labels:
+            layer = next((layer for layer in self.metals if LAYERS[layer][0] == text.layer), None)
+            if text.text != name or text.texttype != TEXT or layer is None:
+                continue
+            found = self.under(layer, text.origin)
+            if not found:
+                raise ValueError(f"label {name} at {tuple(text.origin)} lies on no {layer}")
+            roots.add(self.root((layer, found[0])))
+        if len(roots) != 1:
+            raise ValueError(f"labels of {name} lie on {len(roots)} separate metal nets")
+        return roots.pop()
+
+    def joined_contacts(self, bar, name):
+        """Contacts inside the box of a gate bar that reach name on metal, and all the contacts in it."""
+        x0, y0, x1, y1 = bar
+        contacts = []
+        for cut in _polygons(self.cell, "Cont"):
+            (a, b) = cut.bounding_box()
+            if x0 <= a[0] and b[0] <= x1 and y0 <= a[1] and b[1] <= y1:
+                contacts.append(numpy.mean((a, b), axis=0))
+        if not contacts:
+            raise ValueError(f"no contact on the bar {bar}")
+        net = self.net(name)
+        joined = sum(any(self.root(("Metal1", index)) == net for index in self.under("Metal1", centre))
+                     for centre in contacts)
+        return joined, len(contacts)
+
+    def strapped(self, bands, name):
+        """Whether Metal1 covers every band of a ring and all of it reaches name on metal."""
+        net = self.net(name)
+        activ = _polygons(self.cell, "Activ")
+        for band in bands:
+            box = _box(band)
+            if not gdstk.boolean(box, activ, "and"):
+                raise ValueError(f"no substrate tie in the band {band}")
+            touching = [index for index, polygon in enumerate(self.metals["Metal1"])
+                        if _near(polygon, box, 0.0) and gdstk.boolean(polygon, box, "and")]
+            pieces = gdstk.boolean([self.metals["Metal1"][index] for index in touching], box, "and")
+            if sum(piece.area() for piece in pieces) < box.area() - 1e-4:
+                return False
+            if any(self.root(("Metal1", index)) != net for index in touching):
+                return False
+        return True
+
+
+def print_connections(cell, bars, rings):
+    """The far gate contacts that reach their net on metal, and whether each ring is strapped to its net."""
+    wiring = Wiring(cell)
+    print("CONNECTIVITY ON METAL")
+    for device, bar, name in bars:
+        joined, total = wiring.joined_contacts(bar, name)
+        print(f"  {device + ' far gate contacts joined to ' + name + ' on metal':48} {joined:4d} of {total}")
+    for around, bands, name in rings:
+        print(f"  {'ring around ' + around + ' on Metal1 to ' + name:48} {'yes' if wiring.strapped(bands, name) else 'no':>4}")
