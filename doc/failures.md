@@ -68,3 +68,8 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **The wake bench read the tone gain 0.18 dB low at ss_cold.** Gear at 10 ps damps a 2.44 GHz tone: 15.72 dB against the ac bench's 15.89 dB on the extracted cell. Gear at 5 ps gave 15.83 dB in 608 s of CPU, trap at 10 ps 15.84 dB in 331 s, and trap at 7.5 ps 15.85 dB in 361 s (runs of the wake deck at ss_cold, outside signoff, with the extracted cell). The deck now integrates with trap at 7.5 ps. At tt it reads 17.02 dB against the ac bench's 17.04 dB.
 - **The en drops took four times the stress run.** Added to the first transient at its 200 ps limit they took 856 CPU-s at tt against 219 s, so the drops run in a second transient with only en, pd, g, vcas and vdd saved. A second PWL source in the netlist added its corners as breakpoints to the first run (31118 against 30448 points at ss_cold), so the drop waveform is built in the control section. At ss_cold the drop run stopped on a time step too small with 1 and 2 ns step limits, and with reltol 1e-3, so it runs at a 500 ps limit and reltol 1e-4.
 - **A trial drop waveform drove en to 3 V.** ngspice's `vector(n)` counts up from 0 rather than holding zeros. The waveform now starts from `0 * vector(n)`; no figure was taken with the wrong one.
+- **The first LVS of the en filter merged late with vdd.** The filter resistor's east via stack sat on the Metal2 vdd strap at the end of the PMOS section. The resistor now sits 3 um further west.
+- **The first filter resistor was too long.** At 69 um it gave a filter time of 5.4 to 8.8 ns (pd bench, schematic). At 48 um it gives 3.84 to 6.46 ns there and 4.25 to 7.20 ns on the extracted cell.
+- **The RF-in-power-down deck crawled with the old clamp.** With the 1 um clamp, step control held pd_rf to about 2.5 ps steps (8.7 CPU-minutes at ff_hot). With the 8 um clamp it takes about 3.3 minutes. 10 ps steps moved the figure by 4 %, so the deck keeps 5 ps and reltol 1e-4.
+- **The pulse gate first took pdb.** With the timer reset on en, every fall of en would then have given a fast pulse of 3 to 5 ns before pd asserted, so the gate takes en itself.
+- **The ring check first read "no" for both rings.** The merge used by the other layout figures (grow then shrink by 1 nm with mitred joins) left a 2 nm notch where a ring's west side meets the vss rail, and the band's Metal1 came out 0.0012 um² short. The connectivity check merges each metal with a plain union and compares areas to within 1e-4 um².
