@@ -12,6 +12,7 @@ ledrx_pd enable buffer, one-shot and clamps
 
 .option method=gear reltol=1e-4 klu
 .csparam vdd_half={vdd/2}
+.csparam vdd_full={vdd}
 .csparam vdd_tenth={vdd/10}
 .csparam vdd_ninety={0.9*vdd}
 .csparam vdig_half={vdig/2}
@@ -21,8 +22,10 @@ vsupply vdd 0 {vdd}
 vlogic vdig 0 {vdig}
 
 * ENABLE
-* Up at 100 ns, down at 400 ns, up again after a 200 ns power-down, then down for good at 800 ns.
-vstim stim 0 pwl(0 0 100n 0 100.1n {vdig} 400n {vdig} 400.1n 0 600n 0 600.1n {vdig} 800n {vdig} 800.1n 0)
+* Up at 100 ns, down at 400 ns, up again after a 200 ns power-down, dropped for 2 ns at 700 ns,
+* shorter than the filter at every corner, then down for good at 800 ns.
+vstim stim 0 pwl(0 0 100n 0 100.1n {vdig} 400n {vdig} 400.1n 0 600n 0 600.1n {vdig} 700n {vdig} 700.1n 0
++ 702n 0 702.1n {vdig} 800n {vdig} 800.1n 0)
 xdriver en stim vdig 0 sg13g2_buf_1
 
 xdut vdd 0 en pd pdb fast fastb g vcas ledrx_pd
@@ -68,6 +71,10 @@ meas tran t_en2 when v(en)=vdig_half rise=2
 meas tran t_fast_rise2 when v(fast)=vdd_half rise=2
 meas tran t_fast_fall2 when v(fast)=vdd_half fall=2
 
+* SHORT DROP
+* The area under fast is read rather than its edges, so that no pulse gives 0 rather than a failed measure.
+meas tran glitch_area integ v(fast) from=700n to=798n
+
 * POWER-DOWN, 1 us after en falls
 meas tran fast_off max v(fast) from=1.8u to=2u
 meas tran g_off avg v(g) from=1.8u to=2u
@@ -87,7 +94,8 @@ let fast_off_mv = fast_off * 1e3
 let g_clamp_mv = g_off * 1e3
 let vcas_clamp_mv = vcas_off * 1e3
 let ipd_ua = -isupply * 1e6
-print tp_ns tp2_ns fast_delay_ns pd_delay_ns vcas_settle_ns pd_fall_ns filter_ns reset_ns ramp_at_pd_mv fast_off_mv g_clamp_mv vcas_clamp_mv ipd_ua
+let glitch_pulse_ns = glitch_area / vdd_full * 1e9
+print glitch_pulse_ns tp_ns tp2_ns fast_delay_ns pd_delay_ns vcas_settle_ns pd_fall_ns filter_ns reset_ns ramp_at_pd_mv fast_off_mv g_clamp_mv vcas_clamp_mv ipd_ua
 .endc
 
 .end
