@@ -73,3 +73,4 @@ Each entry is a failure met while designing, with its cause and fix. Block entri
 - **The RF-in-power-down deck crawled with the old clamp.** With the 1 um clamp, step control held pd_rf to about 2.5 ps steps (8.7 CPU-minutes at ff_hot). With the 8 um clamp it takes about 3.3 minutes. 10 ps steps moved the figure by 4 %, so the deck keeps 5 ps and reltol 1e-4.
 - **The pulse gate first took pdb.** With the timer reset on en, every fall of en would then have given a fast pulse of 3 to 5 ns before pd asserted, so the gate takes en itself.
 - **The ring check first read "no" for both rings.** The merge used by the other layout figures (grow then shrink by 1 nm with mitred joins) left a 2 nm notch where a ring's west side meets the vss rail, and the band's Metal1 came out 0.0012 um² short. The connectivity check merges each metal with a plain union and compares areas to within 1e-4 um².
+- **An arming latch for the one-shot was tried and dropped (review G2).** To stop an en drop shorter than T_f from firing a fresh fast pulse, the timer's sense gate became one NOR of a latch set by pd and cleared when the timer expires (6 devices). It removed the dip after a 2 ns drop at tt (0.03 dB against 2.77 dB, extracted), but a runt pd just past T_f at ss_cold peaked at 0.6 to 0.7 V, half opened the g clamp and did not set the latch, so g was 10.27 mV off 100 ns after a 7.52 ns drop (row glitch_error, limit 10 mV), and the en-drop transient at ff_cold stopped on a time step too small where the latch clears. A first version with a NAND3 and an inverter (10 devices) did not fit the switch row. Setting the latch from a high-threshold inverter on the filter node was found on the schematic to arm from a 0.38 V pd peak, but was not built. The circuit keeps the reset from en without the latch, and the pd bench prints the pulse that a 2 ns drop fires (glitch_pulse_ns).
