@@ -454,3 +454,185 @@ sound. Its eight findings follow.
      - None.
      - None.
      - Open. The model's wake-up is within 0.4 to 2.4 ns of the transistors' (doc/model.md).
+
+Review of the drawn cell, the model and the limits
+--------------------------------------------------
+
+Three reviewers recomputed the signed-off figures of commit cc16998 by other methods and drove the
+macro through enable glitches, strong signals and a second view of the extraction (R28 to R34), and a
+fourth read the plan for these repairs and the gain step by hand calculation (P1 to P5). R34 and P1
+to P3 belong to the gain step, which is not built yet. Unless a status says otherwise, its figures
+come from ``signoff run signoff/ledrx.toml`` in the work tree on commit 1195cf4, which ended
+SIGNOFF PASS with every macro bench on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R28
+     - signoff's extracted netlist sets pre_layout=0 on every MOS and Magic restores almost none of
+       the capacitance that this drops. With pre_layout=1 restored, S11 in band was -7.92 dB at
+       ss_cold (limit -8) and the S11 minimum lay at 2.24 GHz at tt.
+     - Risks s11, av
+     - Bench heavy runs the ac, sparams and noise decks on the netlist with pre_layout=1 on every
+       MOS. Cex is a 4.4 um square (29 fF) and the gate coil 9.55 nH, which centre the match between
+       the views. A larger share of Ct in Cex was tried (3.6 to 7.2 um squares) and left the 400 MHz
+       spread of the S11 minimum unchanged, so it was not taken.
+     - Rows heavy_av, heavy_s11, heavy_nf, heavy_k and heavy_delta at every corner; the README
+       gives both views.
+     - Fixed. Worst S11 in band -10.90 dB extracted (ff_hot), -10.86 dB heavy
+       (ss_cold); Av 14.93 dB and NF 2.03 dB at worst on the heavy view.
+   * - R29
+     - Each M1 drain left through 0.16 um Metal1 at 1.25 mA/um at ff_hot, over the kit's 1 mA/um.
+     - Risks reliability
+     - M1's drains are strapped as M2's sources, on 0.29 um Metal1 up into a Metal2 x strap, and
+       ``make layout`` prints every core-path wire's ff_hot current over its limit.
+     - The printed table, with the ff_hot core current from the ac bench on commit 918792b.
+     - Fixed. The highest wire is at 68.8 % of its limit (each drain exit on Metal1).
+   * - R30
+     - M1 and M2 had no guard ring and a gate contacted at one end, while simulated as the kit's RF
+       device. Cb's bottom plate put about 22 fF of substrate capacitance on g.
+     - Risks nf
+     - Strapped ptap rings around the M1 and M2 array and around Cb, a second contacted gate bar on
+       M1 and M2, and Cb's bottom plate on rfin (``xcb g rfin``). The match was then re-centred
+       (R28).
+     - DRC and LVS of ledrx_ic; the connectivity figure of G4.
+     - Fixed. DRC clean and LVS match in ``signoff run signoff/ledrx_ic.toml``.
+   * - R31
+     - An en low of 1 to 1.5 ns at ss_cold did not rearm the one-shot, and the next wake-up took
+       about 166 ns.
+     - Breaks wake at the limit
+     - en's falling edge is filtered (T_f about 5 ns), the timer's reset takes en ahead of the
+       filter, and the pulse is armed by pd (G2).
+     - Row glitch_error at every corner (stress bench, en dropped for 0.5 to 10 ns in 0.25 ns steps).
+     - Fixed. glitch_error at most 3.90 mV (ss_hot); T_f 4.25 to 7.20 ns.
+   * - R32
+     - A -5 dBm tone at the source in power-down took the supply current to 4.72 uA at ff_hot
+       (extracted), as g swung past M1's threshold and vrep was pumped below vss.
+     - Breaks ipd in use
+     - The clamp of g is 8 um with g on its shared drain (5 fF at g).
+     - Row ipd_rf at ff_hot (benches/pd_rf.sp) and the planted fault
+       tests/faults/g_clamp_narrow.patch.
+     - Fixed. ipd_rf 0.57 uA; the fault is caught. Power-down current reaches 2 uA at about
+       +1 dBm (``make pd_rf_sweep`` on 83f50e1).
+   * - R33
+     - Gear at 10 ps read the wake bench's tone gain 0.14 dB under the ac bench at ss_cold.
+     - Minor, measurement
+     - Trapezoidal integration at 7.5 ps, chosen from runs at ss_cold (doc/failures.md).
+     - The wake bench's comment and the tone-gain row.
+     - Fixed. Tone gain 16.52 dB against the ac bench's 16.56 dB at ss_cold, and
+       17.68 dB against 17.70 dB at tt.
+   * - R34
+     - The model is usable only by reading its fitter, and gives no gain during the boost.
+     - Minor, model
+     - With the gain step: the tt fit as the .va defaults, SI units in the model's table, a
+       loading deck in the README, and the boost phase's gain.
+     - The model's pytest cases and record.
+     - Open. Belongs to the gain step.
+   * - Docs
+     - doc/mismatch.md said the 30 samples run at every corner, the README counted one fault a
+       configuration, the linearity record came from a tree with uncommitted changes, the datasheet
+       named no commit for its sign-off run, and nothing stated the supply decoupling.
+     - Minor, documents
+     - mismatch.md and the README corrected. ``make check`` now writes the commit of each sign-off
+       run beside its report, and the datasheet names it. The leads bench gives K with inductive
+       supply leads.
+     - tests/test_datasheet.py (a run without a readable commit fails); the README's supply-lead table.
+     - Partly fixed. The datasheet and the linearity record were not regenerated here, since both
+       need ``make mc`` and ``make model`` on the new cell; they still show commit eca0741's cell.
+   * - P1
+     - Cascode current steering puts the low-gain NF past 6 dB.
+     - Breaks a row
+     - The gain step uses a switched de-Q of the tank.
+     - The low-gain NF rows.
+     - Open. Belongs to the gain step.
+   * - P2
+     - The Miller factor at g differs between the modes.
+     - Risks s11
+     - Ct centred over both views and both modes.
+     - The S11 rows in both modes.
+     - Open. Belongs to the gain step.
+   * - P3
+     - Steering leaves deselected cascodes overstressed.
+     - Risks reliability
+     - Fixed by P1.
+     - The datasheet's statement of the highest high-gain input.
+     - Open. Belongs to the gain step.
+   * - P4
+     - A filter on en alone only moves R31's window while the reset stays on pd.
+     - Breaks wake at the limit
+     - The reset takes en ahead of the filter and empties the timer within 0.55 to 1.30 ns (pd
+       bench), under the shortest T_f.
+     - Row glitch_error.
+     - Fixed, as R31.
+   * - P5
+     - The new runs take CI past 200 CPU-minutes.
+     - Risks every landing
+     - The en drops run in a second transient of the stress bench, the RF-in-power-down deck runs
+       at ff_hot only, and the leads bench has no row, so CI does not run it.
+     - ``.ci/run``'s printed CPU time.
+     - Over the aim. The clean-clone ``.ci/run`` of 1195cf4 printed 196.6 CPU-minutes and took 38.3 minutes on 8 cores, with another run sharing the machine; the bound is 200 and the aim 30.
+
+Review of the hardened cell
+---------------------------
+
+A fifth helper, new to the work, tried to break commit 798b143 with runs of its own on the
+extracted cell: en drops around T_f, tones in power-down at 2.44 and 0.92 GHz, the heavy view at
+ss_cold, a copy of the layout without its far gate joins, and the new measurements. It found the
+rearm, the clamp and its fault, the re-centred match and the current-density table sound, and
+showed four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - signoff/pending still held glitch_error with a reason that no longer held: the en-drop bench
+       was written before the filter was merged.
+     - Minor, record
+     - The row was removed once stress had run at the five corners with the filter.
+     - The pending list, printed by ``.ci/run``.
+     - Fixed in a47ddea.
+   * - G2
+     - Every en drop from about 0.8 ns up to T_f emptied the timer without asserting pd, so the
+       next rising edge fired a full fast pulse. With a -40 dBm tone and en dropped for 2 ns at tt,
+       the gain sat 2.6 to 3.0 dB low for about 50 ns. glitch_error samples g only 100 ns after
+       the edge, so no row saw it.
+     - Risks gain in use
+     - An arming latch set by pd was tried (doc/failures.md). It removed the dip at tt, but a runt
+       pd at ss_cold did not set it (glitch_error 10.27 mV) and the en-drop run at ff_cold did not
+       converge, so it was dropped. The behaviour is stated in the README.
+     - The pd bench's glitch_pulse_ns, the pulse after a 2 ns drop (no row).
+     - Open. glitch_pulse_ns is 43.3 ns at tt (pd bench, leaves' schematics): a glitch
+       on en shorter than T_f costs the gain for one pulse.
+   * - G3
+     - glitch_error passed when pd asserted in none of the drops, so a filter longer than 10 ns
+       would pass the row without ever exercising the rearm.
+     - Minor, measurement
+     - ledrx/stress.py fails unless pd asserts in at least three drops, and prints how many did
+       and the shortest.
+     - tests/test_stress.py: records with one and with no asserting drop fail.
+     - Fixed.
+   * - G4
+     - With all of M1's Metal3 jumpers to the far gate bar and M2's far join removed, DRC and LVS
+       still passed: the far bars reach g and vcas through the poly fingers, and the extraction
+       has no resistance. The rings likewise tie to vss through the substrate.
+     - Minor, verification gap
+     - ``make layout`` prints, from the drawn shapes, how many far gate contacts reach g and vcas
+       on metal alone and whether each ring's Metal1 reaches vss.
+     - tests/test_connectivity.py, which also applies tests/faults/far_gate_jumpers.patch to a copy
+       of the layout scripts (64 of 64 falls to 0 of 64).
+     - Fixed as a printed figure: 64 of 64, 66 of 66, both rings strapped. signoff cannot judge a
+       printed layout figure, so pytest runs that patch.

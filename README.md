@@ -23,44 +23,80 @@ The on-chip cell ledrx_ic (circuits/ledrx_ic.spice) holds the four blocks; the m
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ledrx.toml` on commit eca0741 (build/signoff/ledrx), which ran each bench at the five corners of signoff/ledrx.limits.toml and ended SIGNOFF PASS. The macro benches simulate ledrx_ic from its extracted netlist (build/extracted/ledrx_ic.spice, capacitance only), with the lumped coils and the enable buffer around it. signoff's own tables call these rows "schematic", because the kit's enable buffer in the fixture has no layout; each run's cells.spice shows ledrx_ic extracted by Magic. The headroom bench and the block benches (bias, replica, pd, rppd_noise) instantiate the leaves' schematics and say so in their decks, so their figures are schematic figures (review R21). The 30 mismatch samples of av_mismatch are run at tt; the 200 samples of `make mc` at tt are in doc/mismatch.md, and the crossings of the specification's ranges in doc/crossings.md. The datasheet, doc/datasheet.md, gives every figure at every corner with its plots and the model's records.
+Every figure below comes from `signoff run signoff/ledrx.toml` on commit 1195cf4 (build/signoff/ledrx), which ran each bench at the five corners of signoff/ledrx.limits.toml and ended SIGNOFF PASS. The macro benches simulate ledrx_ic from its extracted netlist (build/extracted/ledrx_ic.spice, capacitance only), with the lumped coils and the enable buffer around it. signoff's own tables call these rows "schematic", because the kit's enable buffer in the fixture has no layout; each run's cells.spice shows ledrx_ic extracted by Magic. The headroom bench and the block benches (bias, replica, pd, rppd_noise) instantiate the leaves' schematics and say so in their decks, so their figures are schematic figures (review R21). The 30 mismatch samples of av_mismatch are run at tt; the 200 samples of `make mc` at tt are in doc/mismatch.md (on the cell before the re-centring), and the crossings of the specification's ranges in doc/crossings.md.
+
+The RF figures are given on two views of the same extraction. signoff's netlist sets pre_layout=0 on every MOS, which drops the kit's own estimate of each device's contact and metal capacitance, and Magic puts almost none of it back, so that view is light by about a third of M1's Cgd. The heavy view (bench heavy, ledrx/heavy.py) restores pre_layout=1 on every MOS of the same netlist. Silicon lies between the two, so the input match is centred between them. The S11 minimum spreads over about 400 MHz across the corners and both views, and Cex (29 fF) with the 9.55 nH gate coil puts the band's worst S11 near -10.9 dB at both ends of that spread (ff_hot on the extracted view, ss_cold on the heavy view).
+
+| Figure | Limit | Extracted, tt | Extracted, worst | Heavy view, tt | Heavy view, worst |
+|---|---|---|---|---|---|
+| Av at 2.44 GHz | at least 10 dB | 17.70 dB | 16.56 dB (ss_cold) | 16.44 dB | 14.93 dB (ss_cold) |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -13.5 dB | -10.9 dB (ff_hot) | -16.1 dB | -10.9 dB (ss_cold) |
+| Noise figure, 2.40 to 2.48 GHz | at most 4.0 dB | 1.35 dB | 1.65 dB (ss_hot) | 1.66 dB | 2.03 dB (ss_hot) |
+| Rollett K, 10 MHz to 20 GHz | above 1 | 21.1 | 16.3 (ff_hot) | 17.5 | 13.5 (ff_hot) |
+| abs(delta), 10 MHz to 20 GHz | below 1 | 0.9931 | 0.9937 (ss_hot) | 0.9932 | 0.9938 (ss_hot) |
+
+The other rows are judged on the extracted view:
 
 | Figure | Limit | tt | Worst | Worst at | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Av at 2.44 GHz | at least 10 dB | 17.23 dB | 15.89 dB | ss_cold | ac | extracted |
-| Av at ss, -40 C, 1.32 V | at least 10 dB | | 16.63 dB | ss_cold, 1.32 V | ac | extracted |
+| Av over 30 mismatch samples | at least 10 dB | | 17.02 dB | tt sample 17 | ac | extracted |
+| Av at ss, -40 C, 1.32 V | at least 10 dB | | 17.25 dB | ss_cold, 1.32 V | ac | extracted |
 | M1 drain-source voltage | at least 0.30 V | 0.505 V | 0.373 V | ss_hot | ac | extracted |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -25.5 dB | -13.8 dB | ss_cold | sparams | extracted |
-| Noise figure, 2.40 to 2.48 GHz | at most 4.0 dB | 1.48 dB | 1.83 dB | ss_hot | noise | extracted |
-| Rollett K, 10 MHz to 20 GHz | above 1 | 25.8 | 19.5 | ff_hot | sparams | extracted |
-| abs(delta), 10 MHz to 20 GHz | below 1 | 0.9931 | 0.9938 | ss_hot | sparams | extracted |
-| Wake-up | at most 150 ns | 48.5 ns | 61.0 ns | ss_hot | wake | extracted |
-| Tone gain after wake-up | at least 10 dB | 17.15 dB | 15.72 dB | ss_cold | wake | extracted |
-| Fast pulse in the macro | 25 to 90 ns | 47.7 ns | 37.6 / 60.6 ns | ff_cold / ss_cold | wake | extracted |
-| Power-down current | at most 2 uA at ff_hot | 0.010 uA | 0.44 uA | ff_hot | supply | extracted |
-| Supply power | at most 10 mW at tt | 4.86 mW | 9.14 mW | ff_hot | supply | extracted |
-| Start-up current ratio | 0.9 to 1.1 | 1.00 | 1.00 | every corner | startup | extracted |
-| Excursion beyond the rails | at most 0.1 V | 0.032 V | 0.037 V | ff_hot | stress | extracted |
-| Time over 1.35 V | at most 1 ns | 0 ns | 0.48 ns | ff_hot | stress | extracted |
+| Wake-up | at most 150 ns | 49.3 ns | 63.1 ns | ss_hot | wake | extracted |
+| Tone gain after wake-up | at least 10 dB | 17.68 dB | 16.52 dB | ss_cold | wake | extracted |
+| Fast pulse in the macro | 25 to 90 ns | 49.2 ns | 38.7 / 62.6 ns | ff_cold / ss_cold | wake | extracted |
+| Power-down current | at most 2 uA at ff_hot | | 0.48 uA | ff_hot | supply | extracted |
+| Power-down current with a -5 dBm tone | at most 2 uA at ff_hot | | 0.57 uA | ff_hot | pd_rf | extracted |
+| Supply power | at most 10 mW at tt | 4.86 mW | | | supply | extracted |
+| Start-up current ratio | 0.9 to 1.1 | 1.00 | 1.00 / 1.00 | every corner | startup | extracted |
+| Excursion beyond the rails | at most 0.1 V | 0.046 V | 0.055 V | ss_cold | stress | extracted |
+| Time over 1.35 V | at most 1 ns | 0.00 ns | 0.40 ns | ff_hot | stress | extracted |
+| g and vcas error 100 ns after an en drop of 0.5 to 10 ns | at most 10 mV | 2.02 mV | 3.90 mV | ss_hot | stress | extracted |
 | M1 saturation margin | at least 50 mV | 298 mV | 155 mV | ss_hot | headroom | leaves' schematics |
 | M1r saturation margin | at least 50 mV | 254 mV | 128 mV | ss_hot | headroom | leaves' schematics |
 | Bias devices' saturation margin | at least 50 mV | 88.1 mV | 62.9 mV | ss_hot | headroom | leaves' schematics |
-| NF, stretch | at most 3.0 dB at tt | 1.48 dB | 1.83 dB | ss_hot | noise | extracted |
-| Input P1dB, stretch | at least -22 dBm at tt | -8.83 dBm | -11.16 dBm | ss_hot | compression | extracted |
-| Model's Av error | at most 0.5 dB | 0.198 dB | 0.198 dB | tt | model | model against extracted |
-
-`.ci/run` on a clean clone of commit 8452d5e exited 0 in 25.7 minutes on 8 cores and 130.9 CPU-minutes, with 185 tests passed. It ended SIGNOFF PASS for ledrx, with every row above met at the same figures and all three faults caught (the drain coil by row av, the missing Ccas strap by LVS, and Cex tied to d by row model), and SIGNOFF PASS for ledrx_ic (zero DRC errors, LVS match). The spec check of ledrx took 1224 s, and compression at ss_cold remains the longest single run. The power and power-down current rows are judged where the specification states them (tt, and ff_hot at 85 C). The worst power, 9.14 mW at ff_hot, comes from `make corners` on commit 4982e10, whose figures for every row equal those above.
+| NF, stretch | at most 3.0 dB at tt | 1.35 dB | | | noise | extracted |
+| Input P1dB, stretch | at least -22 dBm at tt | -9.52 dBm | | | compression | extracted |
+| Model's Av error | at most 0.5 dB | 0.176 dB | 0.176 dB | tt | model | model against extracted |
 
 The block benches run on the leaves' schematics and hold rows of the project's own, in the same run:
 
 | Figure | Limit | tt | Worst | Worst at | Bench |
 |---|---|---|---|---|---|
 | Bias start-up time | at most 20 ns | 4.42 ns | 8.54 ns | ss_hot | bias |
-| Bias boost ratio while fast | 9 to 11 | 9.66 | 9.45 | ss_hot | bias |
-| Replica current ratio | 28 to 34 | 30.87 | 33.07 | ff_hot | replica |
+| Bias boost ratio while fast | 9 to 11 | 9.66 | 9.45 / 9.73 | ss_hot / ff_cold | bias |
+| Replica current ratio | 28 to 34 | 30.87 | 30.42 / 33.07 | ss_cold / ff_hot | replica |
 | Transmission gate resistance | at most 2 kOhm | 566 ohm | 668 ohm | ss_hot | replica |
-| One-shot pulse | 25 to 90 ns | 43.0 ns | 34.0 / 53.9 ns | ff_cold / ss_hot | pd |
-| rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | 1.00 | every corner | rppd_noise |
+| One-shot pulse | 25 to 90 ns | 43.7 ns | 34.6 / 55.0 ns | ff_cold / ss_hot | pd |
+| rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | | tt only | rppd_noise |
+
+`.ci/run` on a clean clone of commit 1195cf4 (`HOME=$(mktemp -d) bash .ci/run`) exited 0 with 248 tests passed, SIGNOFF PASS for ledrx (34 of 34 spec items, and all three faults caught: the drain coil by row av, Cex tied to d by row model, and the narrowed clamp of g by row ipd_rf) and SIGNOFF PASS for ledrx_ic (zero DRC errors, LVS match, its av row and the missing Ccas strap caught by LVS). The figures above are that run's. It took 38.3 minutes on 8 cores and printed 196.6 CPU-minutes, while a `make typ` of its own shared the machine for the first 30 minutes. That is over the 30 minutes that CI aims at and just under its 200 CPU-minute bound: the spec check of ledrx took 1544 s and its faults 590 s, since signoff runs the three faults one after another and the model fault refits the model at every corner. The en drops of the stress bench (about 5.6 minutes a corner) and the RF-in-power-down deck with its fault are the new costs. The power and power-down current rows are judged where the specification states them (tt, and ff_hot at 85 C); `signoff sim` of the supply bench at ff_hot on commit 83f50e1 gave 9.12 mW.
+
+doc/datasheet.md, doc/model.md and doc/linearity.md were generated on the cell of commit eca0741, before the re-centring, the guard rings and the en filter. They need `make mc` and `make model` on the present cell, which were not run here, and are not regenerated yet.
+
+## Power-down at the limits
+
+pd asserts only after en has been low for the filter time T_f, which the stress bench measures on the extracted cell as 4.25 to 7.20 ns over the five corners; en's rising edge reaches pd directly. The timer's reset takes en ahead of the filter and empties the one-shot's capacitor within 0.55 to 1.30 ns (pd bench, leaves' schematics), so whenever pd asserts the timer is already empty and the next rising edge gives a full fast pulse. An en drop shorter than T_f leaves pd low and the macro on, but it empties the timer all the same, so the next rising edge fires a fresh fast pulse. With a -40 dBm tone and a 2 ns drop at tt the gain then sits 2.8 dB low for about 49 ns, with a 1 ns dip of 5.9 dB where fast rises (a copy of the wake deck on the extracted cell, review G2). The pd bench prints that pulse as glitch_pulse_ns (43.3 ns at tt). The stress bench drops en for 0.5 to 10 ns in 0.25 ns steps and holds g and vcas within 3.9 mV of their settled values 100 ns after every rising edge (row glitch_error).
+
+In power-down an 8 um clamp holds g, so a strong signal arriving while the receiver sleeps does not turn M1 on. With a -5 dBm tone at the source the power-down current is 0.57 uA at ff_hot (row ipd_rf). `make pd_rf_sweep` steps the tone from -15 to +5 dBm at ff_hot on commit 83f50e1 (extracted): the current stays at 0.51 to 0.56 uA up to -5 dBm, is 0.95 uA at 0 dBm and reaches 2 uA at about +1 dBm (4.1 uA at +2.5 dBm). Above 0 dBm the transmission gate's NMOS also pumps vrep below vss (-15 mV at 0 dBm, -146 mV at +2.5 dBm).
+
+## Supply leads
+
+The tank returns through vdd and M1's source coil through vss, and the source and the mixer return to the board's ground, so the vss lead is shared by the input and output loops. The leads bench (benches/leads.sp, no row, run with `signoff sim signoff/ledrx.toml leads --at lead_vss=...` on commit e6e6dfd, extracted) puts a coil in each supply lead:
+
+| vdd lead | vss lead | K, tt | K, ss_cold | Least K, five corners | S11 in band, worst |
+|---|---|---|---|---|---|
+| 1 nH | 1 pH | 7.85 | 10.10 | 6.41 (ff_hot) | -11.7 dB |
+| 1 nH | 0.1 nH | 2.33 | 1.95 | 1.95 (ss_cold) | -11.1 dB |
+| 1 nH | 0.2 nH | 1.19 | 1.15 | 1.14 (ss_hot) | -10.4 dB |
+| 1 nH | 0.3 nH | 1.07 | 1.06 | 1.06 (ss_hot) | -9.8 dB |
+| 1 nH | 1 nH | 0.73 | 1.02 | 0.39 (ff_hot) | -6.3 dB |
+
+A bond wire on vdd is harmless and needs no decoupling for stability. The macro's vss must reach the board's ground through 0.2 nH or less (several parallel down-bonds to an exposed pad), or K falls below 1 at the fast corners. A decoupling capacitor across vdd and vss does not help the shared vss lead: with 1 nH on both leads, 100 pF or 20 pF with 2 to 10 ohm in series left K at 0.66 to 0.86 at tt, and an undamped 10 pF or 100 pF resonated with the leads near 1.2 or 0.4 GHz (K below 0), in copies of the sparams deck run outside the repository on the cell before the re-centring. Any on-board decoupling at the pins must therefore be damped.
+
+## The drawn core
+
+M1's and M2's units leave their drains and sources on 0.29 um Metal1 with Via1 and Metal2 up into the straps, and their gate fingers are contacted at both ends, as the kit's rfmode=1 model assumes. A strapped ptap ring on vss surrounds the M1 and M2 array with its dummies, the replica and the boost units, and another surrounds Cb, whose bottom plate is on rfin. `make layout` prints, for every wire on the core's current path, the ff_hot core current it carries (6.38 mA, from `signoff sim signoff/ledrx.toml ac --corner ff_hot` on commit 918792b, extracted) over what the kit's average DC limit allows at its width. The highest is 68.8% of the limit, in each M1 and M2 drain exit on Metal1 (0.199 mA in 0.29 um). The rails are counted as if the coils returned the whole core current along them, which is conservative, since the coils sit outside the cell. LVS sees the far gate bars joined to g and vcas through the poly fingers and the rings tied to vss through the substrate, so `make layout` also prints, from the drawn shapes, how many far gate contacts reach their net on metal alone (64 of 64 for M1, 66 of 66 for M2) and whether each ring's Metal1 reaches vss (both do), review G4.
 
 ## Model
 
@@ -93,7 +129,7 @@ make datasheet  # doc/datasheet.md and its plots, from the last sign-off run and
 make pd_rf_sweep # power-down current against the tone's level at ff_hot (CORES=N)
 ```
 
-`make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc`, `make crossings`, `make model`, `make linearity` and `make datasheet` run outside CI; `make linearity` takes the fits that `make model` leaves in build/model, and `make datasheet` reads build/signoff/ledrx, build/mc and build/model. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic. RF figures from `--schematic` lack the drawn wiring at g (44 fF to s, 43 fF to vss) and rfin (22 fF to vss) that Cex was centred with, so the schematic's input match sits high in frequency (S11 -9.0 dB at tt against -13.5 dB extracted, `signoff sim` on commit a47ddea). make datasheet needs a commit.txt beside each run it reads, which `make check` writes.
+`make typ` draws the cell and runs every bench at tt one after another, which took 45 CPU-minutes on one core on commit a17487e (47.5 minutes of wall time, with a sign-off run sharing the machine). `make pd_rf_sweep` ends with an error by design, because the tones above +1 dBm miss row ipd_rf. `make tables` sweeps the RF unit device in ngspice, `make size F0=2.44e9` solves the input match and the tank from those tables, `make sparams` prints S11, K and delta at tt, and `make blocks` runs only the block benches (bias, replica, pd and the rppd noise check) at tt. `make corners`, `make mc`, `make crossings`, `make model`, `make linearity` and `make datasheet` run outside CI; `make linearity` takes the fits that `make model` leaves in build/model, and `make datasheet` reads build/signoff/ledrx, build/mc and build/model. Once build/extracted/ledrx_ic.spice exists (`signoff extract signoff/ledrx.toml ledrx_ic`), `signoff sim` runs the macro benches on it; `--schematic` forces the schematic. RF figures from `--schematic` lack the drawn wiring at g (44 fF to s, 43 fF to vss) and rfin (22 fF to vss) that Cex was centred with, so the schematic's input match sits high in frequency (S11 -9.0 dB at tt against -13.5 dB extracted, `signoff sim` on commit a47ddea). make datasheet needs a commit.txt beside each run it reads, which `make check` writes.
 
 ## Tools
 
