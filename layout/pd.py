@@ -174,22 +174,22 @@ def timer(cell, library, row, east, y, cap_x, cap_y):
     row.join("pdb", back)
 
     # TIMER CAPACITOR
-    place(cell, library, "cmim_18p3", cap_x, cap_y)
-    rect(cell, "Metal5", cap_x - 0.6, -8.55, cap_x + 18.9, cap_y)
-    for k in range(3):
-        place(cell, library, "via_m2_m5_5x5", cap_x + 3.0 + 6.0 * k, -7.25)
-    middle = cap_x + 9.15
-    wire(cell, "TopMetal1", (middle, cap_y + 17.0), (middle, row.track("ramp")), 1.64)
-    place(cell, library, "via_m4_tm1", middle, row.track("ramp"))
-    row.join("ramp", middle)
+    grounded_cap(cell, library, row, "ramp", 18.3, cap_x, cap_y, 3, 6.0)
 
 
 def en_filter(cell, library, row, east, y, cap_x, cap_y):
     """The filter resistor lies on its side above Rb, with tail at its west head and late at its east
     head. The filter capacitor sits below the row beside the timer capacitor."""
-    length = 48.0
-    cell.add(gdstk.Reference(device(library, "rppd_w0p5_l48"), (east, y - 0.25), rotation=math.pi / 2))
-    for net, head, outward in (("tail", east - length - 0.28, -1), ("late", east + 0.28, 1)):
+    lying_resistor(cell, library, row, "rppd_w0p5_l48", 48.0, east, y, "tail", "late")
+
+    # FILTER CAPACITOR
+    grounded_cap(cell, library, row, "late", 11.55, cap_x, cap_y, 2, 5.55)
+
+
+def lying_resistor(cell, library, row, name, length, east, y, west_net, east_net):
+    """An rppd on its side, each head taken up to Metal4 and on to its net's track."""
+    cell.add(gdstk.Reference(device(library, name), (east, y - 0.25), rotation=math.pi / 2))
+    for net, head, outward in ((west_net, east - length - 0.28, -1), (east_net, east + 0.28, 1)):
         rect(cell, "Metal1", min(head - 0.15, head + 0.66 * outward), y - 0.23,
              max(head + 0.15, head + 0.66 * outward), y + 0.23)
         x = head + 0.45 * outward
@@ -197,12 +197,15 @@ def en_filter(cell, library, row, east, y, cap_x, cap_y):
         wire(cell, "Metal4", (x, y), (x, row.track(net)), 0.42)
         row.join(net, x)
 
-    # FILTER CAPACITOR
-    place(cell, library, "cmim_11p55", cap_x, cap_y)
-    rect(cell, "Metal5", cap_x - 0.6, -8.55, cap_x + 12.15, cap_y)
-    for k in range(2):
-        place(cell, library, "via_m2_m5_5x5", cap_x + 3.0 + 5.55 * k, -7.25)
-    middle = cap_x + 5.775
-    wire(cell, "TopMetal1", (middle, cap_y + 10.25), (middle, row.track("late")), 1.64)
-    place(cell, library, "via_m4_tm1", middle, row.track("late"))
-    row.join("late", middle)
+
+def grounded_cap(cell, library, row, net, size, cap_x, cap_y, count, pitch):
+    """A square MIM whose bottom plate reaches the vss rail on Metal5 and whose top plate goes up to
+    net's track on TopMetal1."""
+    place(cell, library, f"cmim_{size:g}".replace(".", "p"), cap_x, cap_y)
+    rect(cell, "Metal5", cap_x - 0.6, -8.55, cap_x + size + 0.6, cap_y)
+    for k in range(count):
+        place(cell, library, "via_m2_m5_5x5", cap_x + 3.0 + pitch * k, -7.25)
+    middle = cap_x + size / 2
+    wire(cell, "TopMetal1", (middle, cap_y + size - 1.3), (middle, row.track(net)), 1.64)
+    place(cell, library, "via_m4_tm1", middle, row.track(net))
+    row.join(net, middle)

@@ -1,9 +1,5 @@
-import math
-
-import gdstk
-
-from parts import device, place, rect, wire
-from pd import stack
+from parts import place, rect, wire
+from pd import lying_resistor
 
 
 def switches(row):
@@ -24,15 +20,7 @@ def switches(row):
 
 def rb(cell, library, row, east, y):
     """Rb lies on its side above the row's tracks, with g at its west head and vrep at its east head."""
-    length = 78.6
-    cell.add(gdstk.Reference(device(library, "rppd_w0p5_l78p6"), (east, y - 0.25), rotation=math.pi / 2))
-    for net, head, outward in (("g", east - length - 0.28, -1), ("vrep", east + 0.28, 1)):
-        rect(cell, "Metal1", min(head - 0.15, head + 0.66 * outward), y - 0.23,
-             max(head + 0.15, head + 0.66 * outward), y + 0.23)
-        x = head + 0.45 * outward
-        stack(cell, x, y, "Metal1", "Metal4")
-        wire(cell, "Metal4", (x, y), (x, row.track(net)), 0.42)
-        row.join(net, x)
+    lying_resistor(cell, library, row, "rppd_w0p5_l78p6", 78.6, east, y, "g", "vrep")
 
 
 def cdec(cell, library, row, x, y):
