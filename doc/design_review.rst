@@ -577,7 +577,9 @@ SIGNOFF PASS with every macro bench on the extracted cell.
      - The en drops run in a second transient of the stress bench, the RF-in-power-down deck runs
        at ff_hot only, and the leads bench has no row, so CI does not run it.
      - ``.ci/run``'s printed CPU time.
-     - Over the aim. The clean-clone ``.ci/run`` of 1195cf4 printed 196.6 CPU-minutes and took 38.3 minutes on 8 cores, with another run sharing the machine; the bound is 200 and the aim 30.
+     - Open. A clean-clone ``.ci/run`` of 0083dca on a quiet machine took 40.7 minutes on 8 cores
+       and printed 215.5 CPU-minutes, over the 200 bound and the 30-minute aim (signoff/pending,
+       ci-time).
 
 Review of the hardened cell
 ---------------------------

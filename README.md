@@ -70,7 +70,7 @@ The block benches run on the leaves' schematics and hold rows of the project's o
 | One-shot pulse | 25 to 90 ns | 43.7 ns | 34.6 / 55.0 ns | ff_cold / ss_hot | pd |
 | rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | | tt only | rppd_noise |
 
-`.ci/run` on a clean clone of commit 1195cf4 (`HOME=$(mktemp -d) bash .ci/run`) exited 0 with 248 tests passed, SIGNOFF PASS for ledrx (34 of 34 spec items, and all three faults caught: the drain coil by row av, Cex tied to d by row model, and the narrowed clamp of g by row ipd_rf) and SIGNOFF PASS for ledrx_ic (zero DRC errors, LVS match, its av row and the missing Ccas strap caught by LVS). The figures above are that run's. It took 38.3 minutes on 8 cores and printed 196.6 CPU-minutes, while a `make typ` of its own shared the machine for the first 30 minutes. That is over the 30 minutes that CI aims at and just under its 200 CPU-minute bound: the spec check of ledrx took 1544 s and its faults 590 s, since signoff runs the three faults one after another and the model fault refits the model at every corner. The en drops of the stress bench (about 5.6 minutes a corner) and the RF-in-power-down deck with its fault are the new costs. The power and power-down current rows are judged where the specification states them (tt, and ff_hot at 85 C); `signoff sim` of the supply bench at ff_hot on commit 83f50e1 gave 9.12 mW.
+`.ci/run` on a clean clone of commit 1195cf4 (`HOME=$(mktemp -d) bash .ci/run`) exited 0 with 248 tests passed, SIGNOFF PASS for ledrx (34 of 34 spec items, and all three faults caught: the drain coil by row av, Cex tied to d by row model, and the narrowed clamp of g by row ipd_rf) and SIGNOFF PASS for ledrx_ic (zero DRC errors, LVS match, its av row and the missing Ccas strap caught by LVS). The figures above are that run's. It took 38.3 minutes on 8 cores and printed 196.6 CPU-minutes, with a `make typ` sharing the machine. A second clean-clone run, of commit 0083dca on a quiet machine, ended the same way (SIGNOFF PASS on both, every fault caught) in 40.7 minutes and printed 215.5 CPU-minutes. That is over both the 30 minutes that CI aims at and the 200 CPU-minute bound, and it stands in signoff/pending as ci-time. signoff starts the benches in the order of the rows, so the compression run at tt (16.7 minutes) and the stress runs with their en drops (about 11 minutes a corner, 5.6 of them the drops) start some 10 minutes in, and the three faults then run one after another (637 s), the model fault refitting the model at every corner. The power and power-down current rows are judged where the specification states them (tt, and ff_hot at 85 C); `signoff sim` of the supply bench at ff_hot on commit 83f50e1 gave 9.12 mW.
 
 doc/datasheet.md, doc/model.md and doc/linearity.md were generated on the cell of commit eca0741, before the re-centring, the guard rings and the en filter. They need `make mc` and `make model` on the present cell, which were not run here, and are not regenerated yet.
 
