@@ -638,3 +638,24 @@ showed four faults.
        of the layout scripts (64 of 64 falls to 0 of 64).
      - Fixed as a printed figure: 64 of 64, 66 of 66, both rings strapped. signoff cannot judge a
        printed layout figure, so pytest runs that patch.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The README and datasheet named neither the rfin load nor the wake-up tone behind their
+       figures, and gave an earlier cell's figures as current.
+     - Minor, record
+     - Stated where each is read.
+     - README, datasheet.
+     - Fixed.

@@ -52,9 +52,17 @@ PINS = (
     ("vdd", "supply", "1.2 V, from 1.08 to 1.32 V"),
     ("vss", "supply", "Ground"),
     ("en", "input", "Enable, high to run, from logic at 1.08 to 1.32 V"),
-    ("rfin", "input", "RF input from the 50 ohm source through the off-chip gate coil Lg"),
+    ("rfin", "input", "RF input from the 50 ohm source through the off-chip gate coil Lg. The match assumes an "
+     "estimated 100 fF pad and no ESD device at rfin. With the kit's diodevdd_2kv and diodevss_2kv on rfin, "
+     "the heavy view's S11 (README, Results) fails -8 dB at ss_cold"),
     ("rfout", "output", "Cascode drain, to the mixer transconductor's gate through its coupling capacitor"),
 )
+
+# What a row's figure assumes that its limit's wording leaves out
+ROW_NOTES = {
+    "wake": "with a -40 dBm tone at the source. With a -10 dBm tone present before en rises, the wake-up "
+            "fails 150 ns at ss_cold",
+}
 
 
 class DatasheetError(Exception):
@@ -314,7 +322,10 @@ def electrical_table(lines, judged):
     head += ["Sign-off"] * judged
     text = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for line in lines:
-        cells = [line.spec.get("about", line.spec["name"]).replace("|", "/"), limit_text(line.spec),
+        about = line.spec.get("about", line.spec["name"])
+        if line.spec["name"] in ROW_NOTES:
+            about += ", " + ROW_NOTES[line.spec["name"]]
+        cells = [about.replace("|", "/"), limit_text(line.spec),
                  number(line.low), number(line.typical), number(line.high), line.spec.get("unit", ""),
                  line.where, f"`{line.run.folder}`", line.netlist]
         if judged:

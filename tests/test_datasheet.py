@@ -1,6 +1,7 @@
 import json
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -124,6 +125,22 @@ def test_table_shows_known_min_typ_max(written, about, low, typical, high):
     rows = table_rows((written / "doc" / "datasheet.md").read_text())
     assert rows[about][2:5] == [low, typical, high]
     assert rows[about][5] == "dB" and rows[about][6] == "every corner"
+
+
+def test_wake_row_names_its_tone_and_other_rows_keep_their_wording():
+    run = datasheet.Run(Path("run"), [], RUN_COMMIT)
+    wake = datasheet.Line({"name": "wake", "about": "Wake-up"}, run, 40, 50, 60, "every corner", "extracted")
+    av = datasheet.Line({"name": "av", "about": "Gain"}, run, 15, 17, 18, "every corner", "extracted")
+    rows = table_rows("\n".join(datasheet.electrical_table([wake, av], False)))
+    assert rows["Gain"][1:5] == ["", "15", "17", "18"]
+    (about,) = [key for key in rows if key.startswith("Wake-up")]
+    assert "-40 dBm tone" in about and "-10 dBm" in about and "fails 150 ns at ss_cold" in about
+
+
+def test_rfin_pin_names_its_load(written):
+    text = (written / "doc" / "datasheet.md").read_text()
+    (line,) = [line for line in text.splitlines() if line.startswith("| rfin |")]
+    assert "100 fF pad" in line and "no ESD device" in line and "diodevss_2kv" in line
 
 
 def test_table_takes_the_netlist_from_the_runs_cells(written):

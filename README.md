@@ -1,6 +1,6 @@
 # ledrx
 
-ledrx is a 2.44 GHz low-noise amplifier hard macro for a duty-cycled Bluetooth Low Energy receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. It is an inductively degenerated cascode with an off-chip gate coil. A constant-gm bias and a replica mirror set the input device's current, and power-down switches on the enable pin let it wake within 150 ns, so the radio can sleep between packets. It drives the gate of a common-source mixer transconductor.
+ledrx is a 2.44 GHz low-noise amplifier hard macro for a duty-cycled Bluetooth Low Energy receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. It is an inductively degenerated cascode with an off-chip gate coil. A constant-gm bias and a replica mirror set the input device's current, and power-down switches on the enable pin let it wake within 150 ns with a -40 dBm tone at the source, so the radio can sleep between packets. With a -10 dBm tone present before en rises, the wake-up fails 150 ns at ss_cold. It drives the gate of a common-source mixer transconductor.
 
 ```
  50 ohm -- Lg --|rfin|-- Cb --+-- g -- M1 -- s --| Ls |-- vss
@@ -25,7 +25,7 @@ The on-chip cell ledrx_ic (circuits/ledrx_ic.spice) holds the four blocks; the m
 
 Every figure below comes from `signoff run signoff/ledrx.toml` on commit 1195cf4 (build/signoff/ledrx), which ran each bench at the five corners of signoff/ledrx.limits.toml and ended SIGNOFF PASS. The macro benches simulate ledrx_ic from its extracted netlist (build/extracted/ledrx_ic.spice, capacitance only), with the lumped coils and the enable buffer around it. signoff's own tables call these rows "schematic", because the kit's enable buffer in the fixture has no layout; each run's cells.spice shows ledrx_ic extracted by Magic. The headroom bench and the block benches (bias, replica, pd, rppd_noise) instantiate the leaves' schematics and say so in their decks, so their figures are schematic figures (review R21). The 30 mismatch samples of av_mismatch are run at tt; the 200 samples of `make mc` at tt are in doc/mismatch.md (on the cell before the re-centring), and the crossings of the specification's ranges in doc/crossings.md.
 
-The RF figures are given on two views of the same extraction. signoff's netlist sets pre_layout=0 on every MOS, which drops the kit's own estimate of each device's contact and metal capacitance, and Magic puts almost none of it back, so that view is light by about a third of M1's Cgd. The heavy view (bench heavy, ledrx/heavy.py) restores pre_layout=1 on every MOS of the same netlist. Silicon lies between the two, so the input match is centred between them. The S11 minimum spreads over about 400 MHz across the corners and both views, and Cex (29 fF) with the 9.55 nH gate coil puts the band's worst S11 near -10.9 dB at both ends of that spread (ff_hot on the extracted view, ss_cold on the heavy view).
+The RF figures are given on two views of the same extraction. signoff's netlist sets pre_layout=0 on every MOS, which drops the kit's own estimate of each device's contact and metal capacitance, and Magic puts almost none of it back, so that view is light by about a third of M1's Cgd. The heavy view (bench heavy, ledrx/heavy.py) restores pre_layout=1 on every MOS of the same netlist. Silicon lies between the two, so the input match is centred between them. The S11 minimum spreads over about 400 MHz across the corners and both views, and Cex (29 fF) with the 9.55 nH gate coil puts the band's worst S11 near -10.9 dB at both ends of that spread (ff_hot on the extracted view, ss_cold on the heavy view). The match assumes an estimated 100 fF pad and no ESD device at rfin. With the kit's diodevdd_2kv and diodevss_2kv from rfin to vdd and vss beside that pad, the heavy view's S11 fails -8 dB at ss_cold, while the extracted view still meets it there (the sparams deck and the heavy bench's decks with the pair added, run by `signoff sim` at ss_cold outside the repository on commit 444a4a3).
 
 | Figure | Limit | Extracted, tt | Extracted, worst | Heavy view, tt | Heavy view, worst |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The other rows are judged on the extracted view:
 | Av over 30 mismatch samples | at least 10 dB | | 17.02 dB | tt sample 17 | ac | extracted |
 | Av at ss, -40 C, 1.32 V | at least 10 dB | | 17.25 dB | ss_cold, 1.32 V | ac | extracted |
 | M1 drain-source voltage | at least 0.30 V | 0.505 V | 0.373 V | ss_hot | ac | extracted |
-| Wake-up | at most 150 ns | 49.3 ns | 63.1 ns | ss_hot | wake | extracted |
+| Wake-up with a -40 dBm tone at the source (fails at ss_cold with -10 dBm, see below) | at most 150 ns | 49.3 ns | 63.1 ns | ss_hot | wake | extracted |
 | Tone gain after wake-up | at least 10 dB | 17.68 dB | 16.52 dB | ss_cold | wake | extracted |
 | Fast pulse in the macro | 25 to 90 ns | 49.2 ns | 38.7 / 62.6 ns | ff_cold / ss_cold | wake | extracted |
 | Power-down current | at most 2 uA at ff_hot | | 0.48 uA | ff_hot | supply | extracted |
@@ -58,6 +58,8 @@ The other rows are judged on the extracted view:
 | NF, stretch | at most 3.0 dB at tt | 1.35 dB | | | noise | extracted |
 | Input P1dB, stretch | at least -22 dBm at tt | -9.52 dBm | | | compression | extracted |
 | Model's Av error | at most 0.5 dB | 0.176 dB | 0.176 dB | tt | model | model against extracted |
+
+The wake bench and its rows use a -40 dBm tone. With a -10 dBm tone present before en rises, the envelope at ss_cold is still more than 1 dB below its settled level 150 ns after the edge, so the wake-up fails 150 ns there (the wake deck with that tone, run to 500 ns after the edge by ngspice at ss_cold outside the repository on commit 444a4a3, extracted).
 
 The block benches run on the leaves' schematics and hold rows of the project's own, in the same run:
 
@@ -78,7 +80,7 @@ doc/datasheet.md, doc/model.md and doc/linearity.md were generated on the cell o
 
 pd asserts only after en has been low for the filter time T_f, which the stress bench measures on the extracted cell as 4.25 to 7.20 ns over the five corners; en's rising edge reaches pd directly. The timer's reset takes en ahead of the filter and empties the one-shot's capacitor within 0.55 to 1.30 ns (pd bench, leaves' schematics), so whenever pd asserts the timer is already empty and the next rising edge gives a full fast pulse. An en drop shorter than T_f leaves pd low and the macro on, but it empties the timer all the same, so the next rising edge fires a fresh fast pulse. With a -40 dBm tone and a 2 ns drop at tt the gain then sits 2.8 dB low for about 49 ns, with a 1 ns dip of 5.9 dB where fast rises (a copy of the wake deck on the extracted cell, review G2). The pd bench prints that pulse as glitch_pulse_ns (43.3 ns at tt). The stress bench drops en for 0.5 to 10 ns in 0.25 ns steps and holds g and vcas within 3.9 mV of their settled values 100 ns after every rising edge (row glitch_error).
 
-In power-down an 8 um clamp holds g, so a strong signal arriving while the receiver sleeps does not turn M1 on. With a -5 dBm tone at the source the power-down current is 0.57 uA at ff_hot (row ipd_rf). `make pd_rf_sweep` steps the tone from -15 to +5 dBm at ff_hot on commit 83f50e1 (extracted): the current stays at 0.51 to 0.56 uA up to -5 dBm, is 0.95 uA at 0 dBm and reaches 2 uA at about +1 dBm (4.1 uA at +2.5 dBm). Above 0 dBm the transmission gate's NMOS also pumps vrep below vss (-15 mV at 0 dBm, -146 mV at +2.5 dBm).
+In power-down an 8 um clamp holds g, so a strong signal arriving while the receiver sleeps does not turn M1 on. With a -5 dBm tone at the source the power-down current is 0.57 uA at ff_hot (row ipd_rf). `make pd_rf_sweep` steps the tone from -15 to +5 dBm at ff_hot. On commit 444a4a3 (extracted) the current stays at 0.51 to 0.57 uA up to -5 dBm, is 1.11 uA at 0 dBm and reaches 2 uA at about +1 dBm (5.15 uA at +2.5 dBm). The 0 dBm figure is settled, because means over 24 whole tone periods within the deck's last 50 ns lie between 1.04 and 1.11 uA (the same deck with the supply current written out, run by `signoff sim` outside the repository). From 0 dBm up the transmission gate's NMOS also pumps vrep below vss (-22 mV at 0 dBm, -161 mV at +2.5 dBm).
 
 ## Supply leads
 
