@@ -59,7 +59,7 @@ The other rows are judged on the extracted view:
 | Input P1dB, stretch | at least -22 dBm at tt | -9.52 dBm | | | compression | extracted |
 | Model's Av error | at most 0.5 dB | 0.176 dB | 0.176 dB | tt | model | model against extracted |
 
-The wake bench and its rows use a -40 dBm tone. With a -10 dBm tone present before en rises, the envelope at ss_cold is still more than 1 dB below its settled level 150 ns after the edge, so the wake-up fails 150 ns there (the wake deck with that tone, run to 500 ns after the edge by ngspice at ss_cold outside the repository on commit 444a4a3, extracted).
+The wake bench and its rows use a -40 dBm tone. With a -10 dBm tone present before en rises, 150 ns after the edge the envelope at ss_cold is 1.00 dB below its mean from 440 to 490 ns after the edge, and that mean is still rising (0.135 dB above the mean from 340 to 390 ns). The envelope is therefore more than 1 dB below its settled level at 150 ns, and the wake-up fails 150 ns at ss_cold (the wake deck with that tone, run to 500 ns after the edge by ngspice outside the repository on commit 444a4a3, extracted).
 
 The block benches run on the leaves' schematics and hold rows of the project's own, in the same run:
 
